@@ -7,10 +7,10 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/umbcsa.toml
 
-CELLS    := csa ota_n ota_p sample_hold injection bias
+CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup schematics netlists rtl channel signoff pytest test plots clean
+.PHONY: all setup netlists rtl channel signoff pytest test plots clean
 
 all: netlists rtl
 
@@ -19,10 +19,6 @@ all: netlists rtl
 # ------------------------------------------------------------------
 
 netlists: $(NETLISTS)
-
-# csa.sch is written by its script, the other schematics by hand.
-schematics:
-	$(PYTHON) tools/schematics/csa.py xschem/csa.sch
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch

@@ -10,7 +10,8 @@
 .option sparse
 
 xbias     vdd 0 ibn_csa ibp_csa ibn_otan ibp_otap ibp_sh ibn_inj pz bias
-xcsa      in in csa_out pz vref vdd vdd_in 0 ibn_csa ibp_csa csa
+xcsa      in in csa_out pz vref vdd vdd_in 0 ibn_csa ibp_csa vbpf vbnf vcasn vcasnf csa
+xcsaf     ibp_csa vbpf ibn_csa vbnf vcasn vcasnf vdd 0 csa_filter
 xota      vref pz ota_out ibn_otan vdd 0 ota_n
 vprobe    pz_out ota_out dc 0 ac 0
 iprobe    0 pz_out dc 0 ac 0

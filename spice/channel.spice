@@ -14,7 +14,8 @@
 
 .subckt front vdd vss vdd_in in fbk pz_out shaper_out ibp_sh ibn_inj
 xbias  vdd vss ibn_csa ibp_csa ibn_otan ibp_otap ibp_sh ibn_inj pz bias
-xcsa   in fbk csa_out pz vref vdd vdd_in vss ibn_csa ibp_csa csa
+xcsa   in fbk csa_out pz vref vdd vdd_in vss ibn_csa ibp_csa vbpf vbnf vcasn vcasnf csa
+xcsaf  ibp_csa vbpf ibn_csa vbnf vcasn vcasnf vdd vss csa_filter
 xpz    pz vref pz_out ibn_otan vdd vss pz_stage
 xshape pz_out shaper_out ibp_otap vdd vss shaper
 

@@ -117,7 +117,7 @@ def test_post_command_fails_on_a_missing_log(tmp_path):
 # Peak search and hold count (the ngspice include that the benches use)
 # ------------------------------------------------------------------
 
-def _hold_count(tmp_path, waveform, t0="1u"):
+def _run_hold_count(tmp_path, waveform, t0="1u"):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed")
     deck = (CASES / "hold_count.sp").read_text().replace("WAVEFORM", waveform).replace("START", t0)
@@ -125,9 +125,20 @@ def _hold_count(tmp_path, waveform, t0="1u"):
     (tmp_path / "deck.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
+    return done.returncode, done.stdout + done.stderr
+
+
+def _hold_count(tmp_path, waveform, t0="1u"):
+    code, log = _run_hold_count(tmp_path, waveform, t0)
+    assert code == 0, log
     return log
+
+
+def _voided(tmp_path, waveform, t0="1u"):
+    code, log = _run_hold_count(tmp_path, waveform, t0)
+    assert code != 0, log
+    assert "Error" in log
+    assert not any(line.strip().startswith(("hold_count", "bitsum")) for line in log.splitlines()), log
 
 
 def _printed(log, name):
@@ -152,12 +163,16 @@ def test_hold_count_takes_the_higher_of_two_peaks_in_either_order(tmp_path):
     assert _printed(late_high, "hold_count") == 30
 
 
-def test_hold_count_fails_when_the_peak_precedes_the_start(tmp_path):
-    assert "Error" in _hold_count(tmp_path, "0 0 0.5u 1 8u 0", t0="1u")
+def test_hold_count_voids_the_run_when_the_peak_precedes_the_start(tmp_path):
+    _voided(tmp_path, "0 0 0.5u 1 8u 0", t0="1u")
 
 
-def test_hold_count_fails_when_the_output_still_rises(tmp_path):
-    assert "Error" in _hold_count(tmp_path, "0 0 1u 0 9u 1", t0="1u")
+def test_hold_count_voids_the_run_when_the_output_still_rises(tmp_path):
+    _voided(tmp_path, "0 0 1u 0 9u 1", t0="1u")
+
+
+def test_hold_count_voids_the_run_beyond_the_counter(tmp_path):
+    _voided(tmp_path, "0 0 0.1u 0 7.6u 1 8u 0", t0="0.1u")
 
 
 # ------------------------------------------------------------------
