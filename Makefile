@@ -5,12 +5,13 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/umbcsa.toml
 
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl channel signoff pytest test plots clean
+.PHONY: all setup netlists rtl layout channel signoff pytest test plots clean
 
 all: netlists rtl
 
@@ -24,6 +25,17 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null
 	@test -s $@
 
 # ------------------------------------------------------------------
@@ -46,8 +58,11 @@ setup:
 channel: setup all
 	signoff sim $(CONFIG) channel --corner tt
 
+# every configuration in signoff/, each whole, the run failing if any fails
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

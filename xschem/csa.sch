@@ -181,12 +181,54 @@ C {lab_pin.sym} 3280 -100 0 0 {name=l118 sig_type=std_logic lab=vgf}
 C {lab_pin.sym} 3320 -70 0 0 {name=l119 sig_type=std_logic lab=mz6_[14:0],shift}
 C {lab_pin.sym} 3320 -100 0 0 {name=l120 sig_type=std_logic lab=shift}
 T {equal to MF} 3360 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MR[15:0] L=20 W=0.42 nf=1 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l121 sig_type=std_logic lab=vgf,mr[14:0]}
-C {lab_pin.sym} 1480 200 0 0 {name=l122 sig_type=std_logic lab=vgf}
-C {lab_pin.sym} 1520 230 0 0 {name=l123 sig_type=std_logic lab=mr[14:0],vref}
-C {lab_pin.sym} 1520 200 0 0 {name=l124 sig_type=std_logic lab=vref}
-T {replica stack, 8 in parallel at 60 nA, sets the MF gate so that MF saturates near 7.5 nA} 1560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MR1[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=l200 sig_type=std_logic lab=vgf,mr1_[14:0]}
+C {lab_pin.sym} 1480 200 0 0 {name=l201 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 1520 230 0 0 {name=l202 sig_type=std_logic lab=mr1_[14:0],vref}
+C {lab_pin.sym} 1520 200 0 0 {name=l203 sig_type=std_logic lab=vref}
+T {replica, eight stacks equal to MF at 60 nA in all, sets the MF gate so that MF saturates near 7.5 nA} 1560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MR2[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 0 {name=l204 sig_type=std_logic lab=vgf,mr2_[14:0]}
+C {lab_pin.sym} 1780 200 0 0 {name=l205 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 1820 230 0 0 {name=l206 sig_type=std_logic lab=mr2_[14:0],vref}
+C {lab_pin.sym} 1820 200 0 0 {name=l207 sig_type=std_logic lab=vref}
+T {equal to MF} 1860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=MR3[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 0 {name=l208 sig_type=std_logic lab=vgf,mr3_[14:0]}
+C {lab_pin.sym} 2080 200 0 0 {name=l209 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2120 230 0 0 {name=l210 sig_type=std_logic lab=mr3_[14:0],vref}
+C {lab_pin.sym} 2120 200 0 0 {name=l211 sig_type=std_logic lab=vref}
+T {equal to MF} 2160 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=MR4[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 0 {name=l212 sig_type=std_logic lab=vgf,mr4_[14:0]}
+C {lab_pin.sym} 2380 200 0 0 {name=l213 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2420 230 0 0 {name=l214 sig_type=std_logic lab=mr4_[14:0],vref}
+C {lab_pin.sym} 2420 200 0 0 {name=l215 sig_type=std_logic lab=vref}
+T {equal to MF} 2460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 200 0 0 {name=MR5[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 170 0 0 {name=l216 sig_type=std_logic lab=vgf,mr5_[14:0]}
+C {lab_pin.sym} 2680 200 0 0 {name=l217 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2720 230 0 0 {name=l218 sig_type=std_logic lab=mr5_[14:0],vref}
+C {lab_pin.sym} 2720 200 0 0 {name=l219 sig_type=std_logic lab=vref}
+T {equal to MF} 2760 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=MR6[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l220 sig_type=std_logic lab=vgf,mr6_[14:0]}
+C {lab_pin.sym} 2980 200 0 0 {name=l221 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 3020 230 0 0 {name=l222 sig_type=std_logic lab=mr6_[14:0],vref}
+C {lab_pin.sym} 3020 200 0 0 {name=l223 sig_type=std_logic lab=vref}
+T {equal to MF} 3060 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=MR7[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3320 170 0 0 {name=l224 sig_type=std_logic lab=vgf,mr7_[14:0]}
+C {lab_pin.sym} 3280 200 0 0 {name=l225 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 3320 230 0 0 {name=l226 sig_type=std_logic lab=mr7_[14:0],vref}
+C {lab_pin.sym} 3320 200 0 0 {name=l227 sig_type=std_logic lab=vref}
+T {equal to MF} 3360 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=MR8[15:0] L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 0 {name=l228 sig_type=std_logic lab=vgf,mr8_[14:0]}
+C {lab_pin.sym} 3580 200 0 0 {name=l229 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 3620 230 0 0 {name=l230 sig_type=std_logic lab=mr8_[14:0],vref}
+C {lab_pin.sym} 3620 200 0 0 {name=l231 sig_type=std_logic lab=vref}
+T {equal to MF} 3660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MPR L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l126 sig_type=std_logic lab=ibp}
@@ -202,21 +244,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 700 0 0 {name=CPZ[5:0] model=cap_mim_m3_1
 C {lab_pin.sym} 1800 670 0 0 {name=l131 sig_type=std_logic lab=pz}
 C {lab_pin.sym} 1800 730 0 0 {name=l132 sig_type=std_logic lab=out}
 T {Cpz, six units equal to Cf} 1840 680 0 0 0.2 0.2 {}
-T {estimated wire loads} 1400 900 0 0 0.3 0.3 {}
-C {capa.sym} 1500 1000 0 0 {name=CWIN m=1 value=300f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 970 0 0 {name=l133 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1500 1030 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {in: array gate bus, 300 fF} 1540 980 0 0 0.2 0.2 {}
-C {capa.sym} 1700 1000 0 0 {name=CWOUT m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1700 970 0 0 {name=l135 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1700 1030 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {out: 100 fF} 1740 980 0 0 0.2 0.2 {}
-C {capa.sym} 1900 1000 0 0 {name=CWFOLD m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 970 0 0 {name=l137 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1900 1030 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {fold: 150 fF} 1940 980 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1000 0 0 {name=CWPZ m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 970 0 0 {name=l139 sig_type=std_logic lab=pz}
-C {lab_pin.sym} 2100 1030 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {pz: 100 fF} 2140 980 0 0 0.2 0.2 {}
 
