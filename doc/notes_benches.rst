@@ -5,16 +5,17 @@ Benches, design notes
 1 Structure
 ===========
 
-Every row of the specification has its own ngspice bench in benches/, run
-by signoff at the three corners. The front-end benches (enc, peaking and the
-three loop benches) share benches/inc/front_bench.inc, which holds the
-supplies, the detector model and the stages that load the front end. The
-whole-channel benches share benches/inc/channel_bench.inc with the
-sequencer in d_cosim, the 10 MHz clock and reset through 50 ohm with 2 ns
-edges, and a schedule of events 15 us apart. The includes hold_count.inc,
-hold_bits.inc and held_value.inc find the peak in track mode, set hold_dly
-to the nearest count and read the held output. loop_gain.inc combines a
-voltage and a current injection at a 0 V probe into the return ratio.
+Every row of the specification has its own ngspice bench in benches/, run by
+signoff at the three corners. The front-end benches (enc, peaking,
+ota_margin and the three loop benches) share benches/inc/front_bench.inc,
+which holds the supplies, the detector model and the stages that load the
+front end. The whole-channel benches share benches/inc/channel_bench.inc
+with the sequencer in d_cosim, the 10 MHz clock and reset through 50 ohm
+with 2 ns edges, and a schedule of events 15 us apart. The includes
+hold_count.inc, hold_bits.inc and held_value.inc find the peak in track
+mode, set hold_dly to the nearest count and read the held output.
+loop_gain.inc combines a voltage and a current injection at a 0 V probe into
+the return ratio.
 
 The detector is 100 pF with 2 nA of leakage into the input. For .noise a
 resistor of 2kT/(qI) at a fixed 27 C behind 1 uF gives the 2qI density of
@@ -50,3 +51,10 @@ value at every corner. The pending list still named the row for its earlier
 ff_hot figure, so the run read as open. The test now comes in a later slot,
 and each pending reason was checked against the failure that the run
 printed.
+
+Device parameters in a loop. The ota_margin bench walks the transistors of
+each OTA in a foreach. Written as @m.xota.$device[vds], the bracket was read
+as an index of the variable, and the reading returned the device length with
+no error. The name is written {$device}. A string compared in an if was
+false even when both sides matched, so the bench keeps its guard as a vector
+flag.

@@ -32,8 +32,9 @@ Rfb is 1.7 % below the 562 kohm of umbcsa architecture, section 2, because the
 unit capacitor is 0.61 pF and not 0.6 pF, and tau0 was kept at 1.35 us. The
 stages were sized for vref = 1.25 V and Iped = 1.42 uA (a PZ baseline of
 0.465 V). In the channel vref sits near 0.9 V at tt and Iped is 0.71 uA,
-which puts the baseline near 0.5 V. Note that 0.9 V is the lowest input of
-the ota_n follower sweep below. The shaper
+which puts the baseline near 0.5 V. Over the corners and crossings of
+section 8, vref moves from 0.65 V (ss_cold_lowrc) to 1.13 V (ff_hot_highrc)
+and the pzo baseline from 0.33 V to 0.71 V. The shaper
 impedance is about a quarter of that of a design with C2 = 2 pF, which halves
 the noise of R1 and R2 at the output (section 5). If the Cf unit of the csa
 cell changes, Cfb, C1 and C2 must follow it.
@@ -41,27 +42,42 @@ cell changes, Cfb, C1 and C2 must follow it.
 1.1 ota_n
 ---------
 
-ota_n is an NMOS-input two-stage Miller OTA. The mirror load and the second
-stage are pfet_01v8_lvt, because pfet_01v8 has a threshold near 1.0 V in this
-PDK. A pfet_01v8 load would put the mirror node near 0.6 V and leave the input
-pair in triode at vref. The devices are listed below.
+ota_n is a PMOS-input two-stage Miller OTA. vref is a pfet_01v8 source-gate
+voltage below vdd, so a pfet_01v8_lvt pair on vref leaves its tail between
+0.27 V and 0.40 V at every corner and crossing of section 8. An NMOS pair
+follows vref down instead, which left the tail of the first design near
+50 mV at ss and -40 C (section 7). The body of the pair is on vdd. The load
+and the second stage are nfet_01v8_lvt units. The ibn pin still holds an
+nfet_01v8 diode, and M9 mirrors half of its current into the PMOS reference
+M10, which biases the tail and the second-stage source. The devices are
+listed below.
 
 ===== ================= ========= ======== =====================================
 Name  Device            W / L um  mult     Purpose
 ===== ================= ========= ======== =====================================
-M1    nfet_01v8         4 / 2     1        ibn reference diode
-M2    nfet_01v8         4 / 2     2        tail, 10 uA
-M3 M4 nfet_01v8         40 / 4    1        input pair, 160 um2 each
-M5 M6 pfet_01v8_lvt     8 / 2     1        mirror load
-M7    pfet_01v8_lvt     8 / 2     4        second stage, 20 uA
-M8    nfet_01v8         4 / 2     4        second-stage sink
-RZ    res_high_po       0.35 / 10          10.9 kohm zero resistor
+M1    nfet_01v8         4 / 2     2        ibn reference diode, 5 uA
+M9    nfet_01v8         4 / 2     1        2.5 uA into M10
+M10   pfet_01v8         12 / 2    1        PMOS reference diode
+M2    pfet_01v8         12 / 2    4        tail, 10 uA
+M3 M4 pfet_01v8_lvt     80 / 2    1        input pair, 160 um2 each
+M5 M6 nfet_01v8_lvt     3 / 6     2        mirror load
+M7    nfet_01v8_lvt     3 / 6     7        second stage, 17.5 uA
+M8    pfet_01v8         12 / 2    7        second-stage source
+RZ    res_high_po       0.35 / 20          20.9 kohm zero resistor
 CC    cap_mim_m3_1      22 / 22            0.98 pF Miller capacitor
 ===== ================= ========= ======== =====================================
 
-Note that ota_n has only 35 degrees of phase margin as a follower into 1.5 pF.
-It is stable in the PZ loop because the feedback factor there is about 0.4,
-and it must not be used at unity gain.
+The OTA draws 35 uA with its 5 uA reference. The second stage carries
+17.5 uA rather than 20 uA to pay for the 2.5 uA of M10. L 6 um in the load
+keeps the mirror pole clear of the PZ crossover, and RZ is twice the length
+of the first design's. In the sizing trials (plain ngspice runs on copies of
+the pz_loop deck) a load of L 8 um cost 11 degrees of PZ phase margin at
+ff_hot, and doubling RZ gained 8 degrees.
+
+Note that ota_n is sized for the PZ loop, whose feedback factor is about 0.4.
+As a unity-gain follower into 1.5 pF it has about 29 degrees of margin (plain
+ngspice run at tt with the input at 0.9 V), and it must not be used at unity
+gain.
 
 1.2 ota_p
 ---------
@@ -70,9 +86,11 @@ ota_p is a PMOS-input two-stage Miller OTA. The input pair is pfet_01v8_lvt
 with its body on vdd. A body tied to the tail raised the headroom at the top
 of the range but left the pair at 0.12 V drain-source at a 0.45 V input, where
 the loop gain fell from 71 dB to 56 dB. The load and the second stage are long
-nfet_01v8 units for low gm and flicker noise. The capacitor CL on the output
-sets the wideband noise of the output node (section 5), and CB filters the
-noise of the reference diode and of the bias line.
+nfet_01v8_lvt units for low gm and flicker noise. Their low threshold keeps
+d1 near 0.7 V, so the pair stays saturated at the lowest shaper input
+(section 7). The capacitor CL on the output sets the wideband noise of the
+output node (section 5), and CB filters the noise of the reference diode and
+of the bias line.
 
 ===== ================= ========= ======== =====================================
 Name  Device            W / L um  mult     Purpose
@@ -80,8 +98,8 @@ Name  Device            W / L um  mult     Purpose
 M1    pfet_01v8         4 / 2     1        ibp reference diode
 M2    pfet_01v8         4 / 2     2        tail, 10 uA
 M3 M4 pfet_01v8_lvt     40 / 1    1        input pair
-M5 M6 nfet_01v8         3 / 6     1        mirror load
-M7    nfet_01v8         3 / 6     4        second stage, 20 uA
+M5 M6 nfet_01v8_lvt     4 / 6     1        mirror load
+M7    nfet_01v8_lvt     4 / 6     4        second stage, 20 uA
 M8    pfet_01v8         4 / 2     4        second-stage source
 RZ    res_high_po       0.35 / 10          10.9 kohm zero resistor
 CC    cap_mim_m3_1      22 / 22   MF 8     7.84 pF Miller capacitor
@@ -98,7 +116,7 @@ pins hold a diode, and their voltages at tt with 5 uA are given here.
 ====== ======================== ===================================
 Pin    Current                  Voltage (tt, ss -40 C, ff 85 C)
 ====== ======================== ===================================
-ibn    5 uA sourced into ota_n  0.69 V at tt
+ibn    5 uA sourced into ota_n  0.65 V at tt
 ibp    5 uA sunk from ota_p     0.52 V, 0.34 V, 0.69 V
 ====== ======================== ===================================
 
@@ -107,6 +125,11 @@ The bias cell must sink the ibp current with its drain at 0.34 V at ss and
 
 3 Figures at tt
 ===============
+
+The figures of sections 3 to 6 were taken on the first design of the OTAs
+(nfet_01v8 input pair in ota_n, nfet_01v8 load in ota_p) and were not rerun
+after the changes of section 7. Section 8 gives the project's benches on the
+present design.
 
 The figures below come from ngspice runs of the schematic netlists at tt,
 1.80 V and 27 C, with mismatch off unless stated. These testbenches are not
@@ -242,10 +265,10 @@ run.
 
 The following failures were met while sizing, each with its cause and fix.
 
-- A pfet_01v8 mirror load in ota_n would sit near 0.6 V at 5 uA (threshold
-  near 1.0 V), below the source of the input pair at vref. The load and the
-  second stage are pfet_01v8_lvt. The same threshold rules out pfet_01v8 for
-  the ota_p input pair at 0.45 V.
+- A pfet_01v8 mirror load in the first ota_n would sit near 0.6 V at 5 uA
+  (threshold near 1.0 V), below the source of the input pair at vref. The
+  load and the second stage were made pfet_01v8_lvt. The same threshold
+  rules out pfet_01v8 for the ota_p input pair at 0.45 V.
 - With the body of the ota_p pair on its tail, the pair had 0.12 V across it
   at a 0.45 V input and the loop gain fell by 15 dB. The body is on vdd.
 - The first shaper (C2 1.8 pF, R2 375 kohm) with a 1 pF Miller capacitor in
@@ -255,3 +278,74 @@ The following failures were met while sizing, each with its cause and fix.
   Cc was raised to 7.8 pF and CL 3.66 pF was added, for 841 e-.
 - The noise of the ibp diode reached the output through the second-stage
   source (65 uV). CB 2.44 pF on the bias line brought it to 23 uV.
+- The first ota_n had an nfet_01v8 input pair on vref. At ss and -40 C vref
+  falls to 0.65 V, and the pair needed about 0.6 V of gate-source voltage,
+  which left the tail at 33 mV to 50 mV and up to 76 mV short of its Vdsat
+  (ss_cold, ss_cold_nom and ss_cold_lowrc). pz still followed vref, so no
+  row of the specification failed. In sizing trials (plain ngspice runs) an
+  nfet_01v8_lvt pair raised the tail only to 0.11 V at ss_cold_lowrc, which
+  left at most 65 mV of margin even with a tail four times wider. ota_n now
+  has a pfet_01v8_lvt pair with an NMOS load. Because vref tracks vdd
+  through a pfet_01v8 source-gate voltage, the tail voltage of a PMOS pair
+  barely moves over the corners, and the least margin of ota_n is now
+  148 mV.
+- At ff, 1.71 V and 85 C (ff_hot_low) the shaper input rests at 0.47 V, and
+  the nfet_01v8 load of ota_p held d1 at 0.86 V. The input pair then had
+  0.10 V across it, 15 mV short of its Vdsat, and the shaper loop gain at
+  10 Hz fell to 44 dB. The load and the second stage are now nfet_01v8_lvt
+  4/6 units, which hold d1 at 0.70 V there and leave the pair 145 mV of
+  margin. In the sizing trials a wider nfet_01v8 load (6/6) reached 107 mV
+  but raised the ENC at tt by about 1 %, while the lvt units lowered it.
+
+8 Corners and crossings
+=======================
+
+The ota_margin bench places the front end as the loop benches do, takes the
+operating point and prints the least Vds - Vdsat over the transistors of each
+OTA (magnitudes for PMOS). The table below gives it with the phase margins of
+the pz_loop and shaper_loop benches. The figures come from one run of
+signoff sim with the three benches at the three corners of the specification
+and the eight crossings, on the schematic netlists.
+
+=============== ========== ============= ============ ============
+Corner          PZ loop    Shaper loop   ota_n        ota_p
+                margin     margin        least        least
+                (deg)      (deg)         Vds - Vdsat  Vds - Vdsat
+                                         (mV)         (mV)
+=============== ========== ============= ============ ============
+tt              67.5       93.0          221          301
+ss_cold         75.4       96.5          211          259
+ff_hot          61.2       89.1          229          264
+tt_cold         70.4       95.8          258          312
+tt_hot          66.1       90.6          191          295
+ss_cold_nom     70.0       94.7          203          212
+ff_hot_low      61.0       89.3          228          145
+ss_cold_lowrc   63.9       92.1          182          157
+ff_cold_lowrc   64.4       94.9          303          343
+ff_hot_highrc   72.2       94.1          255          395
+ss_hot_highrc   70.8       91.7          148          268
+=============== ========== ============= ============ ============
+
+With the first design the ota_n margin was -41 mV at ss_cold, -58 mV at
+ss_cold_nom and -76 mV at ss_cold_lowrc, and the ota_p margin was -15 mV at
+ff_hot_low. The PZ phase margin was 55.1 degrees at ff_hot.
+
+The enc, peaking and channel benches were run on the present design at the
+three corners of the specification. Their figures are listed here.
+
+=============================== ========== ========== ==========
+Figure                          tt         ss_cold    ff_hot
+=============================== ========== ========== ==========
+ENC at 100 pF and 2 nA          1400 e-    1338 e-    1414 e-
+Peaking time                    3.18 us    3.90 us    2.52 us
+Gain, 100 fC held (mV/fC)       0.628      0.562      0.628
+Supply current of ota_n         35.0 uA    22.6 uA    51.6 uA
+Supply current of ota_p         34.8 uA    23.0 uA    50.9 uA
+=============================== ========== ========== ==========
+
+The supply currents include the 5 uA reference of each OTA and follow the
+bias cell, which delivers less than 5 uA at ss_cold and more at ff_hot. They
+were read from the device currents at the operating point of the ota_margin
+bench. The ENC of the first design was 1438 e-, 1386 e- and 1452 e- in the
+last signoff run. The peaking time at ss_cold is unchanged, because it is set
+by R C.

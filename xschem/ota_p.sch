@@ -12,7 +12,8 @@ Its body is on vdd, which keeps it saturated down to a 0.3 V input.} 140 140 0 0
 T {Cc 7.84 pF sets about 1.3 MHz in the Sallen-Key loop.
 Rz 10.9 kohm moves the zero into the left half-plane.} 480 240 0 0 0.2 0.2 {}
 T {CL 3.66 pF lowers the wideband noise of the output node, which goes as kT/C} 700 300 0 0 0.2 0.2 {}
-T {load and second stage of matched L 6 um units for low gm, low flicker and low systematic offset} 140 460 0 0 0.2 0.2 {}
+T {load and second stage of matched nfet_01v8_lvt 4/6 units for low gm, low flicker and low systematic offset.
+lvt, because an nfet_01v8 load put d1 near 0.86 V and left the pair 0.1 V across at a 0.47 V input (ff, 1.71 V, 85 C).} 140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibp}
@@ -48,17 +49,17 @@ C {lab_pin.sym} 430 200 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 320 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=8 spiceprefix=X}
 C {lab_pin.sym} 450 290 0 0 {name=l26 lab=cz}
 C {lab_pin.sym} 450 350 0 0 {name=l27 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M5 L=6 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M5 L=6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l28 lab=d1}
 C {lab_pin.sym} 80 400 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 120 430 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 120 400 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=6 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M6 L=6 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l32 lab=d2}
 C {lab_pin.sym} 280 400 0 0 {name=l33 lab=d1}
 C {lab_pin.sym} 320 430 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 L=6 W=3 nf=1 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M7 L=6 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l36 lab=out}
 C {lab_pin.sym} 580 400 0 0 {name=l37 lab=d2}
 C {lab_pin.sym} 620 430 0 0 {name=l38 lab=vss}
