@@ -11,7 +11,7 @@ CONFIG   := signoff/umbcsa.toml
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl layout channel signoff pytest test plots clean
+.PHONY: all setup netlists rtl layout channel signoff pytest test crossings plots clean
 
 all: netlists rtl
 
@@ -68,6 +68,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: setup all pytest signoff
+
+# Crossings of process, supply, temperature and passives, outside CI;
+# writes doc/crossings.rst
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 # Datasheet plots, from the pulse bench and the last signoff run's inl logs
 plots: all

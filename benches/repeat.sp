@@ -44,8 +44,21 @@ let spacing = (thold - hold_after_pulse) * 1e6
 meas tran release when v(hold) = 0.8 fall = 3
 meas tran ramp_end when v(xch.xinj.plate) = 0.015 fall = 1 from = $&release
 let ramp = (ramp_end - release) * 1e6
+
+* The ramp current does not depend on where the plate started, so its
+* last 0.5 V take as long as the return from a 0.5 V (100 fC) test.
+meas tran ramp_mid when v(xch.xinj.plate) = 0.5 fall = 1 from = $&release
+meas tran ramp_low_end when v(xch.xinj.plate) = 0.005 fall = 1 from = $&release
+let ramp_short = (ramp_low_end - ramp_mid) * 1e6
+
+* CSA output lift while the returning charge flows through Mf
+meas tran csa_rest avg v(xch.xfront.csa_out) from = 1.5u to = 2u
+meas tran csa_top max v(xch.xfront.csa_out) from = $&release to = $&ramp_end
+let lift = (csa_top - csa_rest) * 1e3
 echo error_pct = $&error
 echo test_spacing_us = $&spacing
 echo ramp_us = $&ramp
+echo ramp_500mv_us = $&ramp_short
+echo csa_lift_mv = $&lift
 .endc
 .end

@@ -14,12 +14,12 @@ xnetwork in out b vss sallen_key
 * and the amplifier.
 
 .subckt sallen_key in out b vss
-* R1 276 kohm and R2 92.1 kohm from the Rfb unit, so R1 = 3 R2 and both track Rfb
-* L 91.61 um gives 92.1 kohm with the head resistance of the model
-XR1A    in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=91.61 mult=1 m=1
-XR1B    r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=91.61 mult=1 m=1
-XR1C    r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=91.61 mult=1 m=1
-XR2     a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=91.61 mult=1 m=1
+* R1 252 kohm and R2 83.9 kohm from the Rfb unit, so R1 = 3 R2 and both track Rfb
+* L 83.37 um gives 83.9 kohm with the head resistance of the model
+XR1A    in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1B    r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1C    r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR2     a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
 
 * C1 9.77 pF (16 units) and C2 7.32 pF (12 units) of the Cf unit, so C1 R1 = 4 C2 R2 = 2 Rfb Cfb
 * The impedance is about a quarter of that of a design with C2 = 2 pF, which halves the

@@ -49,13 +49,19 @@ C {lab_pin.sym} 420 10 0 1 {name=l23 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 420 70 0 1 {name=l24 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} 380 40 0 0 {name=l25 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 40 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {2 x 16 um stack, about 1/300 of the reference} 490 20 0 0 0.2 0.2 {}
+T {first unit of the plate sink} 490 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=MSKB L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=l27 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 420 190 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 190 0 1 {name=l28 sig_type=std_logic lab=sink_low}
 C {lab_pin.sym} 380 160 0 0 {name=l29 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 160 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {slows the plate ramp to 28 us from 0.5 V at tt} 490 140 0 0 0.2 0.2 {}
+T {3 x 16 um stack, about 1/450 of the reference} 490 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 280 0 0 {name=MSKC L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 250 0 1 {name=l60 sig_type=std_logic lab=sink_low}
+C {lab_pin.sym} 420 310 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 280 0 0 {name=l62 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 420 280 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {slows the return from 0.5 V to 28 us at ff_hot, so Mf takes the returned charge} 490 260 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 300 0 0 0.25 0.25 {}
 C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=5f}
 C {lab_pin.sym} 0 370 0 1 {name=l31 sig_type=std_logic lab=plate}
