@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists rtl layout channel signoff pytest test crossings plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ------------------------------------------------------------------
 # Leaf cells from xschem
