@@ -40,16 +40,23 @@ let event = 4
 let error = abs(held_after_pulse - held) / abs(held - held_baseline) * 100
 let spacing = (thold - hold_after_pulse) * 1e6
 
-* plate ramp after test A, to 1 % of the 1.5 V step
+* plate ramp after test A, to 1 % of the 1.5 V step above the level where
+* the plate rests, which the switch leakage lifts by a few mV when hot
+meas tran plate_rest avg v(xch.xinj.plate) from = 1.5u to = 2u
+let level_end = plate_rest + 0.015
 meas tran release when v(hold) = 0.8 fall = 3
-meas tran ramp_end when v(xch.xinj.plate) = 0.015 fall = 1 from = $&release
+meas tran ramp_end when v(xch.xinj.plate) = $&level_end fall = 1 from = $&release
 let ramp = (ramp_end - release) * 1e6
 
 * The ramp current does not depend on where the plate started, so its
 * last 0.5 V take as long as the return from a 0.5 V (100 fC) test.
-meas tran ramp_mid when v(xch.xinj.plate) = 0.5 fall = 1 from = $&release
-meas tran ramp_low_end when v(xch.xinj.plate) = 0.005 fall = 1 from = $&release
+let level_mid = plate_rest + 0.5
+let level_low = plate_rest + 0.005
+meas tran ramp_mid when v(xch.xinj.plate) = $&level_mid fall = 1 from = $&release
+meas tran ramp_low_end when v(xch.xinj.plate) = $&level_low fall = 1 from = $&release
 let ramp_short = (ramp_low_end - ramp_mid) * 1e6
+let plate_rest_mv = plate_rest * 1e3
+echo plate_rest_mv = $&plate_rest_mv
 
 * CSA output lift while the returning charge flows through Mf
 meas tran csa_rest avg v(xch.xfront.csa_out) from = 1.5u to = 2u

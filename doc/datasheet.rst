@@ -17,7 +17,7 @@ gate-source voltage below the output, and six replicas of that stack on the
 same node feed the pole-zero stage. Their current is exactly six times the
 feedback current, so the pole of the charge amplifier is cancelled for any
 leakage and for a nonlinear feedback device. The pole-zero stage turns the
-current into a step that decays with tau0 = 1.35 us, and the unity-gain
+current into a step that decays with tau0 = 1.23 us, and the unity-gain
 Sallen-Key shaper adds two poles at tau0 (CR-RC2). The sample-and-hold
 freezes the peak on command of the sequencer, and a PMOS source follower
 drives the load.

@@ -3,7 +3,8 @@ umbcsa plan review record
 =========================
 
 The plan was reviewed twice before design work, from the requirements and
-the plan alone, and its changes in the first cut once more (section 3). Each row below gives the failing case that was shown, its
+the plan alone, its changes in the first cut once more (section 3), and the
+schematic channel at its corners and crossings (section 4). Each row below gives the failing case that was shown, its
 severity, the fix now in the design (or the reason for none), and the test
 or run that covers it. A test or run that does not exist yet is marked as
 later work and is listed in signoff/pending.
@@ -150,21 +151,18 @@ project's own runs then showed.
      - At ss_cold vref falls to about 0.65 V, below what the NMOS input pair
        of ota_n needs with its tail in saturation.
      - serious
-     - None yet. The pz_loop operating point at ss_cold puts the ota_n tail
-       at 50 mV, out of saturation, while pz still follows vref within
-       0.2 mV and every row is met there. A PMOS-input ota_n is the planned
-       fix.
-     - Rows pz_phase_margin and inl at ss_cold; the common-mode sweep at
-       the crossings is later work (signoff/pending).
+     - ota_n has a pfet_01v8_lvt input pair (row 21).
+     - Rows otan_saturation and otap_saturation at every corner in CI, and
+       the same figures at the crossings (doc/crossings.rst).
    * - 14
      - At ss_cold the CSA output rests near 1.13 V, so 300 fC with high
        capacitance leaves little margin above the fold, and the
        low-passive crossing or 5 nA of leakage clips near full scale.
      - serious
-     - None yet. At ss_cold the fold node sits at 0.42 V and the row inl
-       reads 0.10 %.
-     - Row inl at ss_cold; the crossings and the leakage sweep to 5 nA are
-       later work (signoff/pending).
+     - The fold node and the load were given their headroom (row 18).
+     - Row inl at every corner in CI and at the crossings
+       (doc/crossings.rst). The leakage sweep to 5 nA is later work
+       (signoff/pending).
    * - 15
      - Events 15 us apart let a test's plate ramp and a pulse's tail reach
        the next event, and the INL charges are not transients of their own.
@@ -182,3 +180,164 @@ project's own runs then showed.
        trig is ignored during the 200 us guard after a test.
      - Row kept_tests: a test kept during a 300 fC normal pulse against one
        kept during the guard, at every corner in CI.
+
+4 Review of the schematic channel
+=================================
+
+The schematic channel was reviewed on a copy of the project with extra
+corners, running the project's own benches. Its crossing figures are given
+first. Crossings are named by process, supply, temperature and passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 12 34
+
+   * - Case
+     - Peaking (us)
+     - INL (%)
+     - ENC (e-)
+     - Other
+   * - tt, 1.80 V, -40 C
+     - 3.11
+     - 0.15
+     - 1313
+     -
+   * - tt, 1.80 V, 85 C
+     - 3.26
+     - 0.77
+     - 1513
+     -
+   * - ff, 1.71 V, 85 C, low R C
+     - 2.63
+     - 1.31
+     - 1380
+     - recovery 0.43 %
+   * - ss, 1.71 V, -40 C, low R C
+     - 2.28
+     - 0.27
+     - 1209
+     -
+   * - ff, 1.89 V, 85 C, high R C
+     - 4.33
+     - 0.40
+     - 1623
+     - recovery 0.32 %
+   * - ss, 1.71 V, 85 C, high R C
+     - 4.06
+     -
+     - 1594
+     -
+   * - ff, 1.89 V, -40 C, low R C
+     - 2.40
+     -
+     - 1244
+     -
+
+Every loop kept at least 54 degrees there, and the test mode stayed within
+0.10 %. These figures were measured again on the same commit before any
+change, with `signoff sim` of the crossings configuration, and every one of
+them was found as given. The findings are listed below with their fixes and
+the rows that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Peaking time 3.90 us at ss_cold. The loops add 0.66 us at ss_cold
+       and 0.35 us at ff_hot that does not scale with R C.
+     - serious
+     - The resistor unit is 83.9 kohm (tau0 = 1.23 us), which centres the
+       peak at 3.63 us (ss_cold) and 2.33 us (ff_hot) with 3 % to each
+       limit. At the crossings R C spans 0.71 to 1.37 of typical, more than
+       the window holds, so the passive crossings are listed with their
+       figures.
+     - Row peaking_time at every corner in CI, and the crossings run.
+   * - 18
+     - At ff_hot the CSA output rests 0.448 V below vdd, where the PMOS
+       load and cascode need 0.557 V. The cascode had 77 mV against a
+       saturation voltage of 173 mV, the open-loop gain fell to about 700,
+       and the gain followed the output level (shaper peak 0.584, 0.606,
+       0.667 and 0.718 mV/fC at 10, 30, 100 and 300 fC, INL 1.63 %).
+     - serious
+     - The load source has 12 units (four times the width) with its
+       references scaled, the cascode is 80 um wide and its bias diode
+       3.6 um. The fold sinks are 20/10 units at a lower fold node, and the
+       NMOS cascode is 120 um wide, so the 300 fC swing stays clear at
+       ff_hot. The feedback replica was re-biased (eight stacks, 60 nA).
+     - Rows inl, csa_loop_gain (at least 74 dB at 10 Hz) and pulse_pair
+       (two 100 fC pulses 15 us apart, within 1 %) at every corner in CI.
+   * - 19
+     - The bodies of Mf and Mz sat on fbk and pz, 0.5 V above shift at full
+       scale, so their source junctions were forward-biased (244 nA against
+       57 nA in one stack at ff_hot), and each body needed its own p-well.
+     - serious
+     - Every body of Mf and Mz is on shift, their common source, in one
+       p-well. This alone took the gain step from 10 to 300 fC at ff_hot
+       from 1.5 % to 0.1 %.
+     - Rows inl, pz_match and recovery in CI, and the drawn core's single
+       p-well (LVS).
+   * - 20
+     - The enc bench divided the noise by the gain at 100 fC, 12 % above
+       the small-signal gain at ff_hot.
+     - moderate
+     - The gain is taken from a 10 fC charge.
+     - Row enc at every corner in CI.
+   * - 21
+     - The ota_n tail sat at 50 mV at ss_cold (vref 0.67 V), and the ota_p
+       pair was 15 mV short of saturation at ff, 1.71 V, 85 C.
+     - serious
+     - ota_n has a pfet_01v8_lvt pair with an nfet_01v8_lvt load, and ota_p
+       an nfet_01v8_lvt load.
+     - Rows otan_saturation and otap_saturation (at least 50 mV of
+       Vds - Vdsat on every device) at every corner in CI, and at the
+       crossings.
+   * - 22
+     - The plate returned from 0.5 V in about 15 us at ff_hot, short of
+       the 20 us that lets Mf absorb the returned charge. A 1.5 V return
+       lifted the CSA output by 92 mV, to the level of the cascode node.
+     - moderate
+     - The plate sink is a stack of three units. The return from 0.5 V
+       takes 28 us at ff_hot, and a 1.5 V return lifts the CSA output by
+       69 mV, inside its 131 mV of headroom.
+     - Row injection_ramp_min (at least 20 us) at every corner in CI,
+       with test_ramp (at most 200 us from 1.5 V).
+   * - 23
+     - The pole-zero cancellation rests on six Mz stacks matching Mf, and
+       no row held their mismatch.
+     - moderate
+     - None needed. The worst of 30 samples leaves 0.26 % of the peak
+       20 us after 300 fC.
+     - Row pz_match (30 samples, every one within 1 %) in CI.
+   * - 24
+     - The hold count include echoed Error lines without ending the run.
+     - moderate
+     - The include now ends the run with exit code 1 before any figure is
+       printed. Note that signoff already voided such a run on its Error
+       line, which was checked on a deck whose window ended before the
+       peak.
+     - The hold count tests in tests/test_measure.py, which check the exit
+       code and that no figure is printed.
+   * - 25
+     - xschem/csa.sch was written by a Python schematic writer, so the
+       schematic was not its own source.
+     - minor
+     - The schematic is edited as xschem text, and the writer and its make
+       target are gone.
+     - make netlists in CI.
+   * - 26
+     - After a 100 us supply ramp the channel input reaches 99 % of its
+       level only after about 2.7 ms at tt, because the CSA output sticks
+       at the top while the detector charges through Mf.
+     - minor
+     - No requirement covers it. With the output headroom of row 18 the
+       input settles within 1 % 0.37 ms after the ramp at tt, and the README
+       and the CSA notes give that time.
+     - The powerup bench, run by `signoff sim` and judged by no row. The
+       three corners of it are later work (signoff/pending, recorded
+       runs).

@@ -11,7 +11,7 @@ Sallen-Key low-pass with ota_p as the follower (R1 from in to a, R2 from a to
 b, C1 from a to out, C2 from b to vss).
 
 Every resistor outside the OTAs is one res_high_po unit (W 0.35 um,
-L 91.61 um, 92.1 kohm with the head resistance of the model). Every capacitor
+L 83.37 um, 83.9 kohm with the head resistance of the model). Every capacitor
 outside the OTAs is the Cf unit of the csa cell (cap_mim_m3_1,
 W = L = 17.32 um, 0.61 pF in the model). All ratios are therefore ratios of
 unit counts, and the three time constants track each other. The elements are
@@ -20,16 +20,18 @@ listed in this table.
 ======== ======= ========== ===========================================
 Element  Units   Value      Role
 ======== ======= ========== ===========================================
-Rfb      6 R     553 kohm   tau0 = Rfb Cfb = 1.35 us
+Rfb      6 R     503 kohm   tau0 = Rfb Cfb = 1.23 us
 Cfb      4 C     2.44 pF    PZ gain Cpz/Cfb = 6/4
-R1       3 R     276 kohm   R1 = 3 R2
-R2       1 R     92.1 kohm
+R1       3 R     252 kohm   R1 = 3 R2
+R2       1 R     83.9 kohm
 C1       16 C    9.77 pF    C1 R1 = 2 tau0
 C2       12 C    7.32 pF    4 C2 R2 = 2 tau0
 ======== ======= ========== ===========================================
 
-Rfb is 1.7 % below the 562 kohm of umbcsa architecture, section 2, because the
-unit capacitor is 0.61 pF and not 0.6 pF, and tau0 was kept at 1.35 us. The
+The unit was first 92.1 kohm (L 91.61 um), for tau0 = 1.35 us. It is now
+83.9 kohm, because the loops add to the peaking time a part that does not
+scale with R C (0.66 us at ss_cold, 0.35 us at ff_hot), and the shorter unit
+centres the peak between those corners. The
 stages were sized for vref = 1.25 V and Iped = 1.42 uA (a PZ baseline of
 0.465 V). In the channel vref sits near 0.9 V at tt and Iped is 0.71 uA,
 which puts the baseline near 0.5 V. Over the corners and crossings of

@@ -21,18 +21,18 @@ The DC feedback and the replica are therefore changed as follows.
 
 - Mf is a stack of 16 nfet_01v8_lvt units (W 0.42 um, L 20 um) in triode,
   from the feedback side of the input (fbk, joined to in) to a node shift.
-  Its body is on fbk, in its own p-well.
+  Its body is on shift, its source (section 5).
 - A source follower (nfet_01v8_lvt, W 100 um, L 0.5 um, body on its source,
   10 uA) puts shift one gate-source voltage (0.43 V at tt) below the CSA
   output, so the output rests near 1.29 V at tt and can fall by 0.58 V.
 - Each of the six Mz stacks equals Mf and runs from shift to pz, with its
-  body on pz. Cf runs from out to fbk and the six Cpz units from out to pz.
+  body on shift too. Cf runs from out to fbk and the six Cpz units from out to pz.
   Mf and Mz thus share gate, source and a drain at the input level, and the
   follower's gain cancels from the pole-zero condition.
-- The gate of Mf and Mz comes from a replica stack of the same units (18 in
-  parallel) with its source on vref and its drain on its gate, fed with
-  124 nA from vdd. Each stack then saturates near 7 nA, and Mf is about
-  12 Mohm (24 mV at 2 nA).
+- The gate of Mf and Mz comes from eight replica stacks of the same units
+  with their sources on vref and their drains on their gate, fed with
+  60 nA from vdd. Each stack then saturates near 7.5 nA, and Mf drops
+  27 mV at 2 nA.
 - vref is 17 array units diode-connected from vdd_in at 10 uA, near 0.9 V
   at tt.
 
@@ -56,9 +56,10 @@ held output            1.05 V
 
 The fold sinks are 33 units of 10/10 with a 20 kohm unit of res_high_po in
 each source (600 ohm in all). The sink gate, the cascode gate and the PMOS
-load gate are filtered by res_high_po stacks and capacitors. Rfb is 553 kohm
-(six 92.1 kohm units) with Cfb of four Cf units, and the shaper uses R1 =
-276 kohm, R2 = 92.1 kohm, C1 = 9.77 pF and C2 = 7.32 pF. The ota_n and ota_p
+load gate are filtered by res_high_po stacks and capacitors. Rfb was 553 kohm
+(six 92.1 kohm units) with Cfb of four Cf units, and the shaper used R1 =
+276 kohm, R2 = 92.1 kohm, C1 = 9.77 pF and C2 = 7.32 pF (section 5 gives the
+present unit). The ota_n and ota_p
 loads, the sample-and-hold switch's PMOS and its follower are LVT devices,
 because pfet_01v8 has a threshold near 1.0 V.
 
@@ -86,3 +87,22 @@ process of its own from the operating point, after a tracked run that finds
 the hold count. On the corner's header and cells, which signoff writes for
 it, it gave 0.12 % at tt where the single transient of events had given
 0.14 %.
+
+5 Corners of the schematic channel
+==================================
+
+A review of the schematic channel at its corners and crossings led to the
+changes below (doc/design_review.rst, section 4). The figures come from the
+run `signoff run signoff/umbcsa.toml` of 2026-12-21 on the schematic
+netlists.
+
+- The CSA load, its cascode and the fold were given headroom at ff_hot, and
+  the bodies of Mf and every Mz moved to shift. INL is 0.12 %, 0.10 % and
+  0.17 % at tt, ss_cold and ff_hot (1.63 % at ff_hot before).
+- The resistor unit of Rfb, R1 and R2 is 83.9 kohm (L 83.37 um), so tau0 is
+  1.23 us. The peaking time is 2.95 us, 3.63 us and 2.33 us at tt, ss_cold
+  and ff_hot. Rfb is 503 kohm, R1 252 kohm and R2 83.9 kohm.
+- ota_n has a pfet_01v8_lvt input pair, and ota_p an nfet_01v8_lvt load, so
+  every OTA device stays saturated at every corner and crossing.
+- The injection plate sink is a stack of three units, so the plate returns
+  from 0.5 V in 28 us at ff_hot and from 1.5 V in 151 us at ss_cold.

@@ -8,6 +8,7 @@ signoff prints in its table.md belongs to that corner alone. The figures and
 their status are copied as signoff wrote them; nothing here judges them.
 """
 
+import concurrent.futures
 import csv
 import datetime
 import pathlib
@@ -178,8 +179,13 @@ def main():
         print("crossings: git or signoff gave no version", file=sys.stderr)
         return 1
     RUNS.mkdir(parents=True, exist_ok=True)
+
+    # two cores a corner, so the longest bench of one corner overlaps the others
+    names = [corner["name"] for corner in corners]
     try:
-        found = {corner["name"]: results(simulate(corner["name"], cores), rows) for corner in corners}
+        with concurrent.futures.ThreadPoolExecutor(max(1, cores // 2)) as pool:
+            folders = dict(zip(names, pool.map(lambda name: simulate(name, 2), names)))
+        found = {name: results(folders[name], rows) for name in names}
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,48 @@
+* umbcsa front end power-up after a 100 us supply ramp
+* ------------------------------------------------------------------
+* powerup.sp  time for the input to settle after the supplies ramp
+* ------------------------------------------------------------------
+* Both supplies ramp from 0 V in 100 us. The CSA output leaves the top
+* rail once the detector has charged through Mf, so the input level is
+* the last node to settle. Gear integration, because the trapezoidal
+* rule stops on a replica stack node while the gate bias rises.
+
+.include ../spice/channel.spice
+
+vsupply    vdd    0 pwl(0 0 1u 0 101u {vdd})
+vsupply_in vdd_in 0 pwl(0 0 1u 0 101u {vdd_in})
+
+* detector: 100 pF and 2 nA of leakage into the input
+cdetector  in 0 100p
+ileak      0 in dc 2n
+
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+
+* next stages as the load, in track mode
+xhold  shaper_out out 0 ibp_sh vdd 0 sample_hold
+cload  out 0 2p
+xinj   in vtest 0 ibn_inj vdd 0 injection
+vtest  vtest_source 0 0.5
+rtest  vtest_source vtest 50
+.option sparse method=gear
+
+.control
+set num_threads=1
+save v(in) v(shaper_out)
+tran 1u 8m 0 2u uic
+let last = length(time) - 1
+let input = v(in)
+let shaped = v(shaper_out)
+let input_final = input[last]
+let shaper_final = shaped[last]
+* last sample outside 1 % of the input's final level, and outside 1 mV
+* of the shaper output's
+let input_out = abs(input - input_final) gt (0.01 * input_final)
+let shaper_out_band = abs(shaped - shaper_final) gt 1m
+let settle_ms = (vecmax(input_out * time) - 101u) * 1e3
+let shaper_ms = (vecmax(shaper_out_band * time) - 101u) * 1e3
+echo input_final_v = $&input_final
+echo settle_ms = $&settle_ms
+echo shaper_settle_ms = $&shaper_ms
+.endc
+.end

@@ -10,7 +10,7 @@ tester.
 The signal path is a folded-cascode charge amplifier with an aggregated
 pfet_01v8 input array, a pole-zero stage whose replica of the feedback
 transistor cancels the CSA pole, a unity-gain Sallen-Key shaper (CR-RC2,
-tau0 = 1.35 us), and a sample-and-hold with a PMOS source follower. A bias
+tau0 = 1.23 us), and a sample-and-hold with a PMOS source follower. A bias
 cell feeds every block, and a SystemVerilog sequencer runs the hold and the
 test mode.
 
