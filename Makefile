@@ -31,12 +31,17 @@ build/xschem/%.spice: xschem/%.sch
 # Drawn core
 # ------------------------------------------------------------------
 
-layout: build/layout/csa.gds
+layout: build/layout/csa_extracted.spice
 
 build/layout/csa.gds: layout/csa.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null
 	@test -s $@
+
+# the channel's netlist of the core, with parallel units merged
+build/layout/csa_extracted.spice: build/layout/csa.gds layout/extract.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null
+	@grep -q '^.subckt csa in fbk out pz vref vdd vdd_in vss ibn ibp vbpf vbnf vcasn vcasnf$$' $@
 
 # ------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -95,8 +95,9 @@ a driven plate on its m3 terminal. When inj is high a transmission gate
 (MTN and MTP, driven by the cell's own inverter) puts the plate on vtest.
 When inj is low a sink takes the plate back to vss at a constant current
 and then holds it there. The sink mirrors the 1 uA of ibn through MREF
-(W/L = 8) into a stack of two nfet_01v8 of W 0.42 um and L 16 um, for
-about 3.5 nA.
+(W/L = 8) into a stack of three nfet_01v8 of W 0.42 um and L 16 um, for
+about 2.3 nA. The table below was taken with the first sink of two units
+(section 4 gives the change).
 
 The figures below were taken with the bias cell feeding ibn and the pin in
 held at 1.25 V by an ideal integrator (1 pF), in a plain ngspice run
@@ -182,3 +183,25 @@ In the bench, an ideal switch that released the clamps stalled the time
 step, so the clamps are kit transistors. With trapezoidal
 integration, the ammeter current of the source-held iped node alternated
 by 0.4 uA from one step to the next, so the bench uses Gear integration.
+
+4 Plate return at ff_hot
+========================
+
+With a sink of two units the plate returned from 0.5 V to 1 % in 18.5 us
+at ff_hot (repeat bench on the first cut, measured again for the review of
+the schematic channel), short of the 20 us that lets Mf take the returned
+charge, and a 1.5 V return lifted the CSA output by 95 mV, to 1.537 V. The
+third sink unit slows the ramp by a third. In the run
+`signoff run signoff/umbcsa.toml` of 2026-12-21 on the schematic netlists
+the return from 0.5 V took 42.5 us, 58.0 us and 28.2 us at tt, ss_cold and
+ff_hot, the return from 1.5 V took 151 us at ss_cold (the guard is 200 us),
+and the lift at ff_hot was 69 mV.
+
+The repeat bench first measured the return to 5 mV. At ff, 1.71 V and 85 C
+the plate rests at 6.1 mV, because the leakage of the off transmission gate
+from vtest balances the sink there, so that measure found no crossing and
+the bench gave no figure. The ramps are now measured to 1 % of the step
+above the plate's resting level, which the bench reads before the first
+event. The test-mode bench already takes the step from vtest to the plate's
+level, so the test charge that it compares is the true one.
+
