@@ -145,6 +145,16 @@ drain stripes in the array), 767 fF on in and 205 fF on out. Between the
 plates of the MIM units the extraction adds 12 fF from fbk to out and
 58 fF from pz to out, which add 2.0 % to Cf and 1.6 % to Cpz.
 
+The channel's configuration simulates a second extraction of the same GDS,
+which layout/extract.tcl makes with Magic in `make layout`. It keeps every
+capacitance (cthresh 0) and merges parallel units into one device with M,
+so the 512 array units, the 142 shorted array dummies and the other
+repeated units become 307 devices in all instead of 1,069. The benches gave
+the same figures on both netlists to the printed digits (peaking time,
+csa_loop phase margin and loop gain at tt), and the channel bench ran in
+66 s at tt against about 150 s on the plain extraction and 38 s on the
+schematic.
+
 5 Layout failures met
 =====================
 
@@ -180,3 +190,11 @@ capacitance to the bottom plate. The contact now covers 20 % of the plate.
 Shared deep n-well. The first cut split one deep n-well into three p-wells
 with n-well strips. Each replica p-well now has a deep n-well of its own,
 as the Mf and Mz well has.
+
+Simulation time. On the plain extraction the channel's benches ran about
+four times as long as on the schematic. The testmode bench had run over
+6 minutes at each corner, and the whole run of the channel's configuration
+was still in its spec check after 20 minutes when it was stopped, on the
+way past the 30 minutes that CI aims at. The merged
+extraction of section 4 brings that down to under twice the schematic.
+

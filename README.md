@@ -3,7 +3,7 @@
 umbcsa is one readout channel for an avalanche photodiode behind a Ce:GAGG
 scintillator, for a hard X-ray monitor ASIC, on SKY130 at 1.71 to 1.89 V and
 -40 to 85 C. A charge of 0 to 300 fC from the APD anode becomes a held voltage
-on a 2 pF load, at about 0.63 mV/fC, with an ENC of about 1400 e- rms at
+on a 2 pF load, at about 0.61 mV/fC, with an ENC of about 1450 e- rms at
 100 pF and 2 nA. A built-in test mode injects a known charge for a production
 tester.
 
@@ -18,7 +18,7 @@ test mode.
  vtest --[injection]----+
                         |
  APD ---------------- in --[csa: 512 x pfet_01v8 on vdd_in, Cf || Mf]-- out
-                                                                         |
+                       (drawn core; bias filters in csa_filter)          |
        +---[Mz x 6 on the level-shifted output, Cpz = 6 Cf]--------------+
        |
        pz --[pz_stage: ota_n, Rfb || Cfb]-- pz_out --[shaper: Sallen-Key, ota_p]--+
@@ -31,45 +31,67 @@ test mode.
 
 ## Results
 
-The table below gives the figures of the run `signoff run signoff/umbcsa.toml`
-of 2026-12-21 (signoff 1.6c), on the schematic netlists of every block; no
-block is drawn yet. Each figure is the bench's worst at the corner named. The
-corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and
-ff_hot (ff, 1.89 V, 85 C, low passives). The ENC rows come from the enc bench
-run afterwards at the three corners, once it read its charge back from the
-source (100.6 fC) instead of assuming 100 fC.
+The table below gives the figures of the run `make signoff` of 2026-12-22
+(signoff 1.6c), which ran `signoff run` on signoff/csa.toml and
+signoff/umbcsa.toml. In the channel the charge amplifier core (csa) is
+simulated from its extracted layout (capacitance only), and every other
+block from its schematic netlist. Each figure is the bench's worst at the
+corner named. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, high passives) and ff_hot (ff, 1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 100 pF and 2 nA | at most 2500 e- | 1438 | 1386 | 1452 | met |
-| ENC, stretch | at most 1800 e- | 1438 | 1386 | 1452 | met |
-| Peaking time | 2.25 to 3.75 us | 3.17 | 3.90 | 2.53 | missed at ss_cold |
-| INL, 0 to 300 fC, held | at most 2 % | 0.12 | 0.08 | 1.63 | met |
-| CSA loop phase margin | at least 60 deg | 92.5 | 95.0 | 111.2 | met |
-| Baseline sigma, 30 samples | at most 25 mV | 5.8 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.013 | 0.111 | 0.009 | met |
+| ENC at 100 pF and 2 nA | at most 2500 e- | 1448 | 1380 | 1468 | met |
+| ENC, stretch | at most 1800 e- | 1448 | 1380 | 1468 | met |
+| Peaking time | 2.25 to 3.75 us | 2.96 | 3.64 | 2.34 | met |
+| INL, 0 to 300 fC, held | at most 2 % | 0.13 | 0.10 | 0.17 | met |
+| CSA loop phase margin, channel | at least 60 deg | 93.5 | 93.9 | 93.6 | met |
+| CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
+| Baseline sigma, 30 samples | at most 25 mV | 6.5 | | | met (tt) |
+| Test mode against external charge | at most 3 % | 0.023 | 0.109 | 0.038 | met |
 | Power | at most 1.2 mW | 0.90 | | | met (tt) |
-| Return 20 us after 300 fC, stretch | at most 1 % | 0.02 | 0.09 | 0.76 | met |
-| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.628 | 0.563 | 0.627 | met |
-| PZ stage loop phase margin | at least 45 deg | 58.6 | 71.5 | 55.1 | met |
-| Shaper loop phase margin | at least 45 deg | 87.6 | 91.6 | 84.9 | met |
+| Return 20 us after 300 fC, stretch | at most 1 % | 0.35 | 0.37 | 0.24 | met |
+| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.608 | 0.543 | 0.687 | met |
+| PZ stage loop phase margin | at least 45 deg | 69.3 | 78.2 | 58.8 | met |
+| Shaper loop phase margin | at least 45 deg | 93.9 | 97.5 | 90.0 | met |
 | Bias start-up, ramp and zero-current | at most 50 us | 7.7 | 9.3 | 5.5 | met |
-| Test kept during a pulse against one kept during the guard | at most 3 % | 0.010 | 0.009 | 0.015 | met |
-| Plate return from 1.5 V | at most 200 us | 72 | 102 | 45 | met |
+| Test kept during a pulse against one kept during the guard | at most 3 % | 0.10 | 0.12 | 0.03 | met |
+| Plate return from 1.5 V | at most 200 us | 107 | 151 | 67 | met |
+| Plate return from 0.5 V | at least 20 us | 42.5 | 57.9 | 28.1 | met |
+| CSA loop gain at 10 Hz | at least 74 dB | 81.4 | 81.4 | 78.4 | met |
+| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.43 | 0.52 | 0.39 | met |
+| Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.43 | | | met (tt) |
+| ota_n least Vds - Vdsat | at least 50 mV | 222 | 211 | 230 | met |
+| ota_p least Vds - Vdsat | at least 50 mV | 334 | 282 | 302 | met |
 
-The last two rows are the project's own, from the second review of the
-plan.
+The drawn core alone is the row of signoff/csa.toml, whose run also passed
+DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The last
+nine rows are the project's own: the kept tests and the plate returns guard
+the test mode, and the loop gain, the pulse pair, the pole-zero residual and
+the OTA margins hold the headroom and matching that the review of the
+schematic channel found short (doc/design_review.rst, section 4).
 
-The model agreement, the sequencer's logic bench, reset test and flow, and
-the drawn CSA core are not built yet. Every open item stands in
+At the crossings of process, supply, temperature and passives every row is
+met except the peaking time with the passives against the transistors
+(2.09 us to 4.03 us), which no centring of the time constant can hold
+([doc/crossings.rst](doc/crossings.rst), `make crossings`).
+
+After a 100 us supply ramp the channel input settles within 1 % 0.37 ms
+after the end of the ramp, and the shaper output within 1 mV after 0.76 ms,
+at tt (powerup bench, `signoff sim signoff/umbcsa.toml powerup --corner tt`
+of 2026-12-21, on the schematic netlists). The CSA output sits at the top
+until the 100 pF detector has charged through Mf.
+
+The Python model and its agreement row, and the sequencer's logic bench,
+reset test and flow, are not built yet. Every open item stands in
 [signoff/pending](signoff/pending) with its reason. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
 
 The project needs the machine's EDA image: ngspice 45 (with d_cosim), xschem,
-Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command. signoff judges every bench against the locked limits; only a last
+Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command. signoff judges every bench against the locked limits; only a last
 line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
 failure is on the pending list. Python 3 with numpy and pytest runs the
 measurement code and its tests.
@@ -93,20 +115,26 @@ make test
 ```
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
-compiles the sequencer for d_cosim, and
+compiles the sequencer for d_cosim, `make layout` draws the csa core into
+build/layout and extracts it, and
 `signoff sim signoff/umbcsa.toml BENCH --corner tt` runs one bench at one
-corner.
+corner. `make crossings` runs the benches at the crossings (about 15 minutes
+on 8 cores, outside CI) and writes doc/crossings.rst, and
+`$PYTHON_EXE tools/plots/csa_layout.py` draws doc/img/csa_layout.png after
+`make layout`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: csa, ota_n, ota_p, sample_hold, injection, bias |
+| xschem/ | leaf cells: csa, csa_filter, ota_n, ota_p, sample_hold, injection, bias |
+| layout/ | Magic scripts that draw and extract the csa core |
 | spice/ | pz_stage, shaper, sequencer_io and channel, hand-written |
 | rtl/ | sequencer.sv and its d_cosim top |
 | benches/ | one ngspice deck for each row, and shared includes in inc/ |
 | umbcsa/ | measurement code (INL fit, ENC arithmetic, log parsing) |
-| signoff/ | configuration, the locked limits and the pending list |
-| tests/ | pytest suite, its cases and the planted fault |
-| tools/ | the script that writes xschem/csa.sch |
+| signoff/ | configurations of the channel and the drawn core, the locked limits and the pending list |
+| crossings/ | configuration of the crossings, outside CI |
+| tests/ | pytest suite, its cases and the planted faults |
+| tools/ | the crossings run and the plot scripts |
 | doc/ | datasheet, plan review record and design notes |
