@@ -73,8 +73,11 @@ schematic channel found short (doc/design_review.rst, section 4).
 
 At the crossings of process, supply, temperature and passives every row is
 met except the peaking time with the passives against the transistors
-(2.09 us to 4.03 us), which no centring of the time constant can hold
-([doc/crossings.rst](doc/crossings.rst), `make crossings`).
+(2.10 us to 4.05 us), which no centring of the time constant can hold, and
+at ff, 1.89 V, 85 C with high passives the pulse pair (1.0007 %) and the
+stretch return (1.02 %), where the slow time constant leaves the pole-zero
+tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
+2026-12-22 on the extracted core).
 
 After a 100 us supply ramp the channel input settles within 1 % 0.37 ms
 after the end of the ramp, and the shaper output within 1 mV after 0.76 ms,
