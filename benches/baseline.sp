@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------
 * baseline.sp  held output with no charge
 * ------------------------------------------------------------------
-* Event 1 holds at count 32, near the peak at typical; with no charge
+* Event 1 holds at count 30, near the peak at typical; with no charge
 * the hold instant barely matters.
 
 .include inc/channel_bench.inc
@@ -14,7 +14,7 @@ set num_threads=1
 stop when time = 9.5u
 tran 5n 24u
 meas tran level find v(vdd) at = 1u
-let count = 32
+let count = 30
 .include inc/hold_bits.inc
 resume
 

@@ -253,8 +253,8 @@ the rows that now cover them.
        and 0.35 us at ff_hot that does not scale with R C.
      - serious
      - The resistor unit is 83.9 kohm (tau0 = 1.23 us), which centres the
-       peak at 3.63 us (ss_cold) and 2.33 us (ff_hot) with 3 % to each
-       limit. At the crossings R C spans 0.71 to 1.37 of typical, more than
+       peak at 3.64 us (ss_cold) and 2.34 us (ff_hot) with 3 % to each
+       limit (make signoff of 2026-12-22, extracted core). At the crossings R C spans 0.71 to 1.37 of typical, more than
        the window holds, so the passive crossings are listed with their
        figures.
      - Row peaking_time at every corner in CI, and the crossings run.
@@ -272,6 +272,8 @@ the rows that now cover them.
        ff_hot. The feedback replica was re-biased (eight stacks, 60 nA).
      - Rows inl, csa_loop_gain (at least 74 dB at 10 Hz) and pulse_pair
        (two 100 fC pulses 15 us apart, within 1 %) at every corner in CI.
+       INL is at most 0.17 % at the three corners and 0.41 % at the
+       crossings (make signoff and make crossings of 2026-12-22).
    * - 19
      - The bodies of Mf and Mz sat on fbk and pz, 0.5 V above shift at full
        scale, so their source junctions were forward-biased (244 nA against
@@ -279,7 +281,8 @@ the rows that now cover them.
      - serious
      - Every body of Mf and Mz is on shift, their common source, in one
        p-well. This alone took the gain step from 10 to 300 fC at ff_hot
-       from 1.5 % to 0.1 %.
+       from 1.5 % to 0.1 % (a scratch front-end deck under signoff sim,
+       2026-12-21).
      - Rows inl, pz_match and recovery in CI, and the drawn core's single
        p-well (LVS).
    * - 20
@@ -304,15 +307,16 @@ the rows that now cover them.
      - moderate
      - The plate sink is a stack of three units. The return from 0.5 V
        takes 28 us at ff_hot, and a 1.5 V return lifts the CSA output by
-       69 mV, inside its 131 mV of headroom.
+       69 mV, inside its 131 mV of headroom (repeat bench and a front-end
+       operating point, schematic runs of 2026-12-21).
      - Row injection_ramp_min (at least 20 us) at every corner in CI,
        with test_ramp (at most 200 us from 1.5 V).
    * - 23
      - The pole-zero cancellation rests on six Mz stacks matching Mf, and
        no row held their mismatch.
      - moderate
-     - None needed. The worst of 30 samples leaves 0.26 % of the peak
-       20 us after 300 fC.
+     - None needed. The worst of 30 samples leaves 0.43 % of the peak
+       20 us after 300 fC (make signoff of 2026-12-22, extracted core).
      - Row pz_match (30 samples, every one within 1 %) in CI.
    * - 24
      - The hold count include echoed Error lines without ending the run.
@@ -336,8 +340,9 @@ the rows that now cover them.
        at the top while the detector charges through Mf.
      - minor
      - No requirement covers it. With the output headroom of row 18 the
-       input settles within 1 % 0.37 ms after the ramp at tt, and the README
-       and the CSA notes give that time.
+       input settles within 1 % 0.37 ms after the ramp at tt (powerup
+       bench, schematic, 2026-12-21), and the README and the CSA notes give
+       that time.
      - The powerup bench, run by `signoff sim` and judged by no row. The
        three corners of it are later work (signoff/pending, recorded
        runs).
