@@ -59,6 +59,16 @@ proc tap {diffusion x1 y1 x2 y2} {
     rect mcon $cx1 $cy1 $cx2 $cy2
 }
 
+# via1 on the source and drain stripes of a multi-finger device: the even
+# stripes reach up between y offsets in even, the odd ones down in odd
+proc stripe_vias {x y fingers first pitch even odd} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set stripe [expr {$x + $first + $pitch * $k}]
+        lassign [expr {$k % 2 == 0 ? $even : $odd}] low high
+        via via1 [expr {$stripe - 0.13}] [expr {$y + $low}] [expr {$stripe + 0.13}] [expr {$y + $high}]
+    }
+}
+
 proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -379,14 +389,7 @@ set cascode(y) [sink_y 1]
 set x $cascode(x)
 set y $cascode(y)
 place $unit(cascode) $x $y
-for {set k 0} {$k <= 6} {incr k} {
-    set stripe [expr {$x - 6.87 + 2.29 * $k}]
-    if {$k % 2 == 0} {
-        via via1 [expr {$stripe - 0.13}] [expr {$y + 2.2}] [expr {$stripe + 0.13}] [expr {$y + 7.8}]
-    } else {
-        via via1 [expr {$stripe - 0.13}] [expr {$y - 7.8}] [expr {$stripe + 0.13}] [expr {$y - 2.2}]
-    }
-}
+stripe_vias $x $y 6 -6.87 2.29 {2.2 7.8} {-7.8 -2.2}
 rect m1 [expr {$x - 6.705}] [expr {$y + 10.005}] [expr {$x + 6.705}] [expr {$y + 10.235}]
 via via1 [expr {$x + 1.015}] [expr {$y + 9.99}] [expr {$x + 1.275}] [expr {$y + 10.25}]
 rect m2 [expr {$x - 7.2}] [expr {$y + 9.96}] [expr {$x + 7.3}] [expr {$y + 10.28}]
@@ -487,14 +490,7 @@ set load(right) [expr {[load_x 21] + 2.4}]
 set x [expr {[load_x 21] + 2.29 + 0.5 + 3.305}]
 set load(pcasc) $x
 place $unit(pcasc) $x $y
-for {set k 0} {$k <= 8} {incr k} {
-    set stripe [expr {$x - 3.16 + 0.79 * $k}]
-    if {$k % 2 == 0} {
-        via via1 [expr {$stripe - 0.13}] [expr {$y + 1.2}] [expr {$stripe + 0.13}] [expr {$y + 3.8}]
-    } else {
-        via via1 [expr {$stripe - 0.13}] [expr {$y - 2.3}] [expr {$stripe + 0.13}] [expr {$y - 0.7}]
-    }
-}
+stripe_vias $x $y 8 -3.16 0.79 {1.2 3.8} {-2.3 -0.7}
 rect m1 [expr {$x - 2.995}] [expr {$y + 5.025}] [expr {$x + 2.995}] [expr {$y + 5.255}]
 via via1 [expr {$x - 0.13}] [expr {$y + 5.01}] [expr {$x + 0.13}] [expr {$y + 5.27}]
 
