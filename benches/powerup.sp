@@ -41,6 +41,19 @@ let input_out = abs(input - input_final) gt (0.01 * input_final)
 let shaper_out_band = abs(shaped - shaper_final) gt 1m
 let settle_ms = (vecmax(input_out * time) - 101u) * 1e3
 let shaper_ms = (vecmax(shaper_out_band * time) - 101u) * 1e3
+
+* Settling is read against the last sample, so a node still moving near
+* the end of the 8 ms window would read as settled. Such a run is void.
+if settle_ms > 6 or shaper_ms > 6
+  echo Error: the channel is still settling in the last 2 ms of the window
+  quit 1
+end
+if settle_ms < 0
+  let settle_ms = 0
+end
+if shaper_ms < 0
+  let shaper_ms = 0
+end
 echo input_final_v = $&input_final
 echo settle_ms = $&settle_ms
 echo shaper_settle_ms = $&shaper_ms

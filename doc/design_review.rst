@@ -340,9 +340,9 @@ the rows that now cover them.
        at the top while the detector charges through Mf.
      - minor
      - No requirement covers it. With the output headroom of row 18 the
-       input settles within 1 % 0.37 ms after the ramp at tt (powerup
-       bench, schematic, 2026-12-21), and the README and the CSA notes give
-       that time.
+       input settles within 1 % 0.44 ms after the ramp at tt (powerup
+       bench, extracted core, 2026-12-22), and the README and the CSA notes
+       give that time.
      - The powerup bench, run by `signoff sim` and judged by no row. The
        three corners of it are later work (signoff/pending, recorded
        runs).

@@ -79,10 +79,10 @@ stretch return (1.02 %), where the slow time constant leaves the pole-zero
 tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
 2026-12-22 on the extracted core).
 
-After a 100 us supply ramp the channel input settles within 1 % 0.37 ms
-after the end of the ramp, and the shaper output within 1 mV after 0.76 ms,
+After a 100 us supply ramp the channel input settles within 1 % 0.44 ms
+after the end of the ramp, and the shaper output within 1 mV after 0.83 ms,
 at tt (powerup bench, `signoff sim signoff/umbcsa.toml powerup --corner tt`
-of 2026-12-21, on the schematic netlists). The CSA output sits at the top
+of 2026-12-22, on the extracted core). The CSA output sits at the top
 until the 100 pF detector has charged through Mf.
 
 The Python model and its agreement row, and the sequencer's logic bench,
