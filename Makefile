@@ -11,7 +11,9 @@ CONFIG   := signoff/umbcsa.toml
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists rtl layout channel signoff pytest test crossings plots clean
+RECORDS  := supply leakage overload phases temperature powerup
+
+.PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records plots clean
 
 all: netlists rtl layout
 
@@ -54,6 +56,14 @@ build/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
 # ------------------------------------------------------------------
+# Sequencer through the OpenROAD flow
+# ------------------------------------------------------------------
+
+# runs in build/flow and prints the figures of the bench flow
+flow:
+	$(PYTHON) -m umbcsa.flow
+
+# ------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------
 
@@ -78,6 +88,19 @@ test: setup all pytest signoff
 # writes doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# Recorded runs for the datasheet, outside CI; writes doc/records.rst.
+# records-NAME reruns one record and keeps the last runs of the others.
+records: all
+	$(PYTHON) tools/records.py
+
+$(RECORDS:%=records-%): records-%: all
+	$(PYTHON) tools/records.py $*
+
+# Model bench at the three corners and enc bench against detector
+# capacitance, outside CI; writes doc/model.rst and doc/img/enc_capacitance.png
+model_records: all
+	$(PYTHON) tools/model_records.py
 
 # Datasheet plots, from the pulse bench and the last signoff run's inl logs
 plots: all

@@ -75,43 +75,244 @@ counter is sized from the larger of the two parameters.
 1.3 Reset
 ~~~~~~~~~
 
-``rst_n`` clears every flop at once. Its release reaches the sequencer flops
-through a two-flop reset synchroniser, so the first edge that can start a
-sequence is the third clock edge after ``rst_n`` rises. A start input that is
-already high when reset is released counts as a rising edge. Note that in an
-event-driven simulation the outputs are unknown from time 0 until ``rst_n``
-has a falling edge or a clock edge arrives with ``rst_n`` low, so a testbench
-must drive ``rst_n`` low from a procedural statement rather than from a
-declaration initialiser.
+``rst_n`` clears every flop at once. Its release reaches the sequencer flops,
+the input synchronisers included, through a two-flop reset synchroniser. The
+input synchronisers take their first sample on the third clock edge after
+``rst_n`` rises, so the first edge that can start a sequence is the fifth. A
+start input that is already high when reset is released counts as a rising
+edge. Note that in an event-driven simulation the outputs are unknown from
+time 0 until ``rst_n`` has a falling edge or a clock edge arrives with
+``rst_n`` low, so a testbench must drive ``rst_n`` low from a procedural
+statement rather than from a declaration initialiser.
 
 1.4 Testbench
 ~~~~~~~~~~~~~
 
-A self-checking Icarus testbench was run outside the project tree against
-this RTL before the guards of section 1.2 were added (``GUARD`` 1000, no
-settle time, ``trig`` allowed during the guard). It made 72 checks with no error.
-The cases were a one-clock ``trig`` at four clock phases (latency 218 to
-293 ns beyond ``hold_dly``), a start input that falls one count before hold
-in both modes, a long ``trig`` that keeps ``hold`` until its level falls,
-``test_en`` and ``trig`` rising together, ``test_en`` during a normal
-sequence, a second ``test_en`` edge during a test sequence, ``hold_dly`` of 0
-and 63, repeated tests inside the guard, a ``trig`` inside the guard with a
-test pending, reset in mid-sequence, and an unknown-output check at every
-half clock period and output change. Four mutations of the RTL were run
-against it. Release on either input, a missing guard and a lost pending
-request were caught. A wrapping counter with an equality compare was not
-caught, because ``hold`` is latched and the count is never read after hold,
-so the saturation cannot be seen at the ports.
+The testbench ``rtl/tb/sequencer_tb.sv`` runs the sequencer against a
+reference model of sections 1 to 1.3 and compares ``inj`` and ``hold`` with
+the model at every falling clock edge. The model samples ``trig`` and
+``test_en`` on each rising edge. The sample taken two edges back is the
+synchronised level, and a start edge is that level high after a low sample.
+The start edge, a kept test request and the first edge at which each kind of
+start is allowed again are held as edge numbers, in place of the counter and
+guard register of the RTL. Inputs change 1 to 99 ns after a rising edge and
+never on it, so a change made after edge n is sampled on edge n + 1 and
+starts or releases a sequence on edge n + 3 at the earliest.
 
-Run against the current RTL, the same testbench reports 17 errors. Each of
-them was read, and each is a case whose expected timing follows the earlier
-rules: a test that starts at once after a normal release, and a ``trig``
-served during the guard after a test. The testbench is not part of the
-project, and the logic bench that will be must check the rules of section
-1.1 and 1.2.
+Two copies of the sequencer run in one simulation. The first has the
+production parameters (``GUARD`` 2000, ``SETTLE`` 300). It runs the directed
+cases and then 3,000 random actions from seed 11. The second has ``GUARD`` 40
+and ``SETTLE`` 12, so that its 40,000 random actions from seed 29 cross the
+guards many more times. A random action is a pulse on ``trig``, on
+``test_en`` or on both, a new ``hold_dly`` while no sequence runs, or a
+reset. Each comes at a random phase after a gap of up to ``GUARD`` + 50
+clocks, and a pulse lasts up to 300 clocks.
+
+Every directed case starts with a reset. Besides the compare with the model,
+it checks the edges at which the outputs rise and fall against values worked
+out from the rules. The directed cases are listed below, with n the edge
+after which the start input rises.
+
+=========================== ============================================ ============================================
+Case                        Stimulus                                     Checked
+=========================== ============================================ ============================================
+one_clock_trig              one-clock ``trig`` at 2, 27, 50, 73 and      ``hold`` on edge n + 8, one clock long
+                            98 ns, ``hold_dly`` 5
+one_clock_test              one-clock ``test_en`` at 2, 50 and 98 ns,    ``inj`` on edge n + 3, ``hold`` on n + 6,
+                            ``hold_dly`` 3                               both fall on n + 7
+test_during_normal          ``test_en`` pulse during a normal sequence   kept test starts ``SETTLE`` edges after the
+                            held by ``trig``                             normal release, with ``test_en`` low
+test_during_normal_held     ``test_en`` raised during a normal sequence  normal release by ``trig``, kept test
+                            and held high                                released by the fall of ``test_en``
+test_and_trig               ``trig`` and ``test_en`` rise together       test starts, ``trig`` edge dropped
+test_and_trig_long          as above, ``trig`` held past the guard       no normal sequence after the guard
+test_and_trig_in_settle     both rise together in the settle time after  ``trig`` starts at once, the test
+                            a normal release                             ``SETTLE`` edges after that release
+test_in_guard               two ``test_en`` pulses and a ``trig`` pulse  one kept test, ``GUARD`` edges after the
+                            inside the guard after a test                release, ``trig`` dropped
+guard_boundary_trig_early   ``trig`` edge registered ``GUARD`` - 1       dropped
+                            edges after a test release
+guard_boundary_trig_on_time ``trig`` edge registered ``GUARD`` edges     normal sequence starts on that edge
+                            after a test release
+guard_boundary_test_early   ``test_en`` edge registered ``GUARD`` - 1    kept, starts ``GUARD`` edges after the
+                            edges after a test release                   release
+settle_boundary             ``test_en`` during a normal sequence with    kept test ``SETTLE`` edges after the
+                            ``hold_dly`` 1                               release
+hold_dly_0_normal           one-clock ``trig``, ``hold_dly`` 0           ``hold`` on the start edge, one clock long
+hold_dly_0_test             ``test_en`` for 10 clocks, ``hold_dly`` 0    ``inj`` and ``hold`` on the start edge
+hold_dly_63_normal          one-clock ``trig``, ``hold_dly`` 63          ``hold`` 63 edges after the start
+hold_dly_63_test            one-clock ``test_en``, ``hold_dly`` 63       ``hold`` 63 edges after ``inj``
+saturating_count_normal     ``trig`` held 1,000 clocks, ``hold_dly`` 10, one ``hold`` pulse to the fall of ``trig``,
+                            then a one-clock ``trig``                    the next ``hold`` 10 edges after its start
+saturating_count_test       ``test_en`` held 300 clocks, ``hold_dly`` 63 one ``hold`` pulse to the fall of
+                                                                         ``test_en``
+release_by_trig_only        ``test_en`` high over a normal release       release by ``trig``, test kept
+release_by_test_en_only     ``trig`` rises, falls and rises again        release by the fall of ``test_en`` alone
+                            during a test sequence
+trig_during_sequence        second ``trig`` edge in a normal sequence    dropped
+falls_before_hold_normal    ``trig`` low one count before hold,          release one edge after ``hold`` rises
+                            ``hold_dly`` 12
+falls_before_hold_test      ``test_en`` low one count before hold,       release one edge after ``hold`` rises
+                            ``hold_dly`` 12
+reset_while_counting        reset during the count of a test sequence    outputs low at once, then no guard and
+                                                                         no kept test
+reset_in_guard              reset inside the guard with a test kept      kept test dropped
+reset_while_held            reset while ``hold`` is high, ``trig`` high  outputs low at once, new sequence on the
+                            through the release of ``rst_n``             fifth edge after ``rst_n`` rises
+=========================== ============================================ ============================================
+
+The testbench prints a line for each failed compare or check and ends with a
+summary line. ``python3 -m umbcsa.logic`` compiles and runs it and the reset
+test of section 1.5 with Icarus (``iverilog -g2012``) and prints their
+counts, which the rows logic_bench and logic_reset judge at tt. The figures
+below come from the run ``signoff sim signoff/umbcsa.toml logic --corner tt``.
+
+=================================== =================== ====================
+Figure                              Production copy     Copy with short guards
+=================================== =================== ====================
+Clocks of the random run            1,194,726           775,199
+Normal sequences (random run)       478                 3,288
+Test sequences (random run)         395                 6,548
+Tests served from a kept request    295                 4,723
+``trig`` edges dropped              1,141               13,991
+Compares, both copies               2,450,170
+Directed checks                     91
+Failures                            0
+=================================== =================== ====================
+
+Twenty-two mutations of one or two lines of ``rtl/sequencer.sv`` were run against the
+testbench outside the project. Eighteen were caught, among them release on
+either input, release on both, a missing guard for ``trig``, a lost kept
+request, ``trig`` winning over a test, no settle time, one synchroniser stage
+too few, the hold compare one count late and each guard one clock long. The
+four that were not caught change nothing at the ports. Two are a wrapping
+counter, with and without an equality compare, because ``hold`` is latched
+and the count is not read after hold. The other two leave the count and the
+mode flop out of reset, and both are loaded on every start.
+
+The planted fault sequencer_guard_one_late loads the guard after a test with
+``GUARD`` in place of ``GUARD - 1``. With it the testbench reports 23,611
+failures, in the fault run of ``signoff run signoff/umbcsa.toml --only
+faults``.
+
+1.5 Reset test
+~~~~~~~~~~~~~~
+
+The reset test ``rtl/tb/sequencer_reset_tb.sv`` starts with every input
+unknown, the clock included. The clock starts at 230 ns and ``rst_n`` is
+driven low at 530 ns while the other inputs are still unknown. They are
+driven known three clocks later, and ``rst_n`` rises three clocks after
+that. From the assertion of ``rst_n`` on, ``inj`` and ``hold`` are checked
+for an unknown or floating value at both edges of every clock and at every
+change of either output. The stimulus runs normal sequences with
+``hold_dly`` of 0, 5 and 63, a ``trig`` held past the saturation of the
+count, a test with a second one kept in its guard, a test raised during a
+normal sequence, and ``trig`` and ``test_en`` together. The test then
+asserts ``rst_n`` inside a held test sequence, makes every input unknown
+while reset is low, drives them known again, releases reset and repeats the
+stimulus.
+
+The same run as in section 1.4 gave the figures below.
+
+=========================== ======
+Figure                      Result
+=========================== ======
+Checks                      37,420
+``inj`` pulses              9
+``hold`` pulses             19
+Unknown outputs             0
+=========================== ======
+
+Note that an RTL simulation takes an unknown ``if`` condition as false, so
+a flop left out of reset shows as a missing or wrong sequence rather than as
+an unknown output. Five mutations that each drop the reset of one register
+(guard, kept request, input synchroniser, count and mode) gave no unknown
+output in this test. The testbench of section 1.4 caught the first three,
+and the last two change nothing at the ports. The reset test has not been
+run on a gate-level netlist, where such a fault would show as an unknown.
+
+1.6 Synthesis and lint
+~~~~~~~~~~~~~~~~~~~~~~
 
 Yosys (``read_slang``, ``synth``) maps the current module to 31 flip-flops.
 Verilator lint with ``-Wall`` reports nothing for the d_cosim top.
+
+1.7 OpenROAD flow
+~~~~~~~~~~~~~~~~~
+
+The sequencer is placed and routed for sky130hd by the kit's stock OpenROAD
+flow scripts, with the production parameters (``GUARD`` 2000, ``SETTLE``
+300). ``flow/config.mk`` holds the flow settings and ``flow/constraint.sdc``
+the constraints. ``python3 -m umbcsa.flow`` is the command of the bench
+``flow`` and of ``make flow``. It runs the flow on two cores in the run
+folder (``$SIGNOFF_DIR``, or ``build/flow``), and then times the routed
+netlist with OpenSTA on the flow's extracted parasitics, loading one Liberty
+corner in each session.
+
+The settings are listed below.
+
+========================== ================================================
+Setting                    Value
+========================== ================================================
+Clock                      100 ns on ``clk``
+Clock uncertainty          0.5 ns (setup), 0.1 ns (hold)
+Input delay                1 ns (min) and 20 ns (max), every input but ``clk``
+Output delay               0 ns (min) and 20 ns (max)
+Input driver               sky130_fd_sc_hd__buf_4
+Output load                20 fF
+Derate                     0.95 early and 1.05 late, on cells and nets
+Slow corner                ss, 1.60 V, 100 C
+Fast corner                ff, 1.95 V, -40 C
+Core utilisation           30 % at the floorplan
+Hold repair margin         0.1 ns
+Clock tree buffers         clkbuf_2 and clkbuf_4
+========================== ================================================
+
+The port budgets count from the mean clock arrival at the registers
+(``at_mean_arrival`` of signoff). The flow's own timing repair after clock
+tree synthesis is skipped, and ``flow/post_cts.tcl`` reads the constraints
+again once the tree is built, repairs setup and hold at both corners and
+legalises the placement. ``trig``, ``test_en`` and ``rst_n`` are
+asynchronous and ``hold_dly`` is static, but each gets the budget of a
+synchronous input, so that its wire stays short and the first synchroniser
+stage keeps a hold check. The supplies of both Liberty corners lie outside
+the channel's range of 1.71 to 1.89 V.
+
+The clock tree is built of small buffers. In a run of the same command
+without that setting, the flow's choice of clkbuf_16 took 31 % of the
+estimated power (36.1 uW at the slow corner and 50.9 uW at the fast one).
+
+The results below come from the run ``signoff sim signoff/umbcsa.toml flow
+--corner tt --out /tmp/run_flow`` of 2026-12-22. It took 75 s of wall time,
+45 s of it in the flow's steps.
+
+================================ =========== ===========
+Figure                           slow        fast
+================================ =========== ===========
+Worst setup slack                76.303 ns   78.596 ns
+Worst hold slack                 0.516 ns    0.111 ns
+Power, flow estimate             30.1 uW     42.5 uW
+Power, inputs idle               15.9 uW     22.2 uW
+================================ =========== ===========
+
+The detailed router left no violation, after four iterations. The worst
+setup path runs from ``hold_dly`` to the ``hold`` register, and the least
+hold slack lies between the first two stages of the ``test_en``
+synchroniser at the fast corner. The flow's own session with both corners
+gave 76.303 ns and 0.110 ns in the same run.
+
+The block has 244 cells (fill cells aside), which are 31 flip-flops, 104
+gates, 17 inverters, 18 buffers of the resizer, 5 clock buffers, 2 clock
+inverters that the tree builder adds as dummy loads, and 67 well taps. They
+cover 1810 um² of a core of 4817 um² (37.6 %), in a die of 73.5 um square.
+
+The flow's power estimate takes OpenSTA's default activity of 0.1 toggle per
+clock period on every input, far above that of the sequencer's inputs, which
+change once per event (``hold_dly`` never). At that activity the logic
+exceeds its budget of below 30 uW at 10 MHz (umbcsa architecture, section 4)
+at both corners, at the slow one by 0.1 uW. With the inputs idle, which is
+the sequencer's usual state, only the clock tree and the register clock pins
+draw. No activity from a simulation of the sequencer was used.
 
 2 d_cosim wrapper
 -----------------

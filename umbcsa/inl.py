@@ -57,7 +57,8 @@ def deck(text, header, netlist, settings):
     title, _, body = text.partition("\n")
     body = re.sub(r"(?im)^\.end\s*$", "", body)
     values = " ".join(f"{name} = {value}" for name, value in settings.items())
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, f".param {values}", ".end", ""])
+    parameters = [f".param {values}"] if settings else []
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, *parameters, ".end", ""])
 
 
 def bits(count):
@@ -85,13 +86,20 @@ def simulate(folder, name, text, may_fail=()):
     return log
 
 
-def record(folder, header, netlist):
-    template = flatten(TEMPLATE)
+def linked_sequencer(folder, text):
+    """The deck reading the sequencer through a link in the run's folder.
+
+    ngspice lowers the case of a path in sim_args, so a project path with
+    capitals would not be found.
+    """
     link = folder / "cosim_sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "sequencer.vvp")
-    # ngspice lowers the case of a path in sim_args, so the sequencer is read through a link here.
-    template = template.replace(f'"{ROOT}/build/sequencer.vvp"', '"./cosim_sequencer.vvp"')
+    return text.replace(f'"{ROOT}/build/sequencer.vvp"', '"./cosim_sequencer.vvp"')
+
+
+def record(folder, header, netlist):
+    template = linked_sequencer(folder, flatten(TEMPLATE))
 
     # hold never rises in track mode, so its measure finds nothing there
     track = simulate(folder, "track", deck(template, header, netlist, {"q0": TRACK_FC, "trig1": 0}), may_fail=("thold",))

@@ -6,13 +6,16 @@
 
 .include ../../spice/channel.spice
 
+* detector capacitance, swept by make model_records
+.param cdet = 100p
+
 * supplies
 vsupply    vdd    0 {vdd}
 vsupply_in vdd_in 0 {vdd_in}
 
-* detector: 100 pF, 2 nA of leakage into the input, and a 2qI noise
+* detector: cdet, 2 nA of leakage into the input, and a 2qI noise
 * source (25.87 Mohm at a fixed 27 C behind a blocking capacitor)
-cdetector  in 0 100p
+cdetector  in 0 {cdet}
 ileak      0 in dc 2n
 rshot      shot 0 25.87meg temp=27
 cblock     in shot 1u

@@ -1,0 +1,95 @@
+.. ------------------------------------------------------------------
+.. model.rst  model figures of the channel, generated
+.. ------------------------------------------------------------------
+
+Model records
+=============
+
+This file is written by ``make model_records`` (tools/model_records.py) and is not edited by hand.
+The run behind every figure below is that command on commit ef8c83c with local changes of 2026-12-22. The model takes its
+parameters from the block runs of the model bench at each corner, with the csa core from its extracted
+layout and every other block from its schematic. Transistor figures come from the same run's whole
+channel (held signal) and from the enc bench at the capacitances named.
+
+1 Parameters
+------------
+
+The fitted parameters at each corner are listed below.
+
+==================================================  ======  =======  ======
+Parameter                                           tt      ss_cold  ff_hot
+==================================================  ======  =======  ======
+Pz charge through the CSA rise, per input charge    5.7186  5.7232   5.6995
+Pz charge of the slow residual, per input charge    0.2928  0.2776   0.3200
+Residual time constant (us)                         7.23    6.32     7.37  
+CSA rise time constant (us)                         0.195   0.251    0.145 
+CSA charge gain (mV/fC)                             1.470   1.322    1.652 
+CSA decay time constant (us)                        9.24    8.34     9.09  
+Pole-zero transresistance (kohm)                    504.0   539.6    459.1 
+tau0 (us)                                           1.237   1.505    0.985 
+Shaper double-pole time constant (us)               1.344   1.628    1.071 
+Shaper gain                                         0.9978  0.9969   0.9986
+Follower gain at the baseline                       0.9616  0.9650   0.9590
+Series noise at 100 kHz (nV/rtHz)                   2.29    2.20     2.25  
+Amplifier capacitance at 100 kHz (pF)               7.8     9.8      6.5   
+Parallel noise at 100 kHz, leakage apart (fA/rtHz)  106     101      112   
+==================================================  ======  =======  ======
+
+2 Model against transistors
+---------------------------
+
+The model's held signal is read at the whole channel's hold instant at each corner.
+
+====================================  =====  =======  ======
+Figure                                tt     ss_cold  ff_hot
+====================================  =====  =======  ======
+Held 100 fC signal, model (mV)        60.33  53.50    68.37 
+Held 100 fC signal, transistors (mV)  60.82  54.26    68.69 
+Difference (%)                        0.80   1.41     0.47  
+Peaking time, model (us)              3.02   3.73     2.38  
+ENC at 100 pF, model (e-)             1438   1378     1454  
+ENC at 100 pF, transistors (e-)       1448   1380     1468  
+====================================  =====  =======  ======
+
+3 Noise against detector capacitance
+------------------------------------
+
+A straight line through the model's ENC from 0 to 200 pF, with 2 nA of leakage, gives these terms.
+
+==============  ====  =======  ======
+Term            tt    ss_cold  ff_hot
+==============  ====  =======  ======
+Intercept (e-)  869   867      845   
+Slope (e-/pF)   6.53  5.93     6.90  
+==============  ====  =======  ======
+
+The ENC in electrons at each capacitance is given as model / transistors where the enc bench ran.
+
+==========  ===========  ===========  ===========
+C_det (pF)  tt           ss_cold      ff_hot     
+==========  ===========  ===========  ===========
+0           1029         1020         1002       
+20          1044 / 1180  1030 / 1143  1025 / 1176
+40          1099         1075         1089       
+60          1187         1152         1186       
+80          1302         1255         1310       
+100         1438 / 1448  1378 / 1380  1454 / 1468
+120         1589         1516         1612       
+140         1751         1665         1781       
+160         1922         1823         1957       
+180         2099         1987         2140       
+200         2281 / 2088  2157 / 1974  2327 / 2124
+==========  ===========  ===========  ===========
+
+4 Linearity and line width
+--------------------------
+
+The model's linearity and the 662 keV line width of Ce:GAGG (57,000 photons/MeV, APD quantum efficiency 0.8, gain 50, excess noise factor 2.2) are listed below.
+
+==================================  ======  =======  ======
+Figure                              tt      ss_cold  ff_hot
+==================================  ======  =======  ======
+INL, 0 to 300 fC in 5 fC steps (%)  0.066   0.026    0.120 
+Gain at 100 fC (mV/fC)              0.6033  0.5350   0.6837
+662 keV FWHM at 100 pF (%)          2.023   2.022    2.023 
+==================================  ======  =======  ======

@@ -1,0 +1,441 @@
+# ------------------------------------------------------------------
+# records.py  runs the recorded benches, writes doc/records.rst
+# ------------------------------------------------------------------
+"""make records: the runs of records/umbcsa_records.toml, then doc/records.rst.
+
+The figures are copied from the line that signoff prints for each run, and
+nothing here judges them. Named records run alone, and the others keep what
+their last run left in build/records.
+"""
+
+import concurrent.futures
+import dataclasses
+import datetime
+import json
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "records/umbcsa_records.toml"
+OUTPUT = ROOT / "doc" / "records.rst"
+RUNS = ROOT / "build" / "records"
+AT_ONCE = 2
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TEMPERATURES = {"tt_minus40": -40, "tt_0": 0, "tt": 27, "tt_55": 55, "tt_85": 85}
+LEAKAGES_NA = [0, 1, 2, 3, 4, 5]
+DELAYS_US = [20, 40, 80]
+PHASES_NS = [0, 25, 50, 75]
+SWEEP_START_HZ = 10
+FREQUENCIES = [("100hz", "100 Hz"), ("1khz", "1 kHz"), ("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz")]
+
+CORNER_TEXT = {
+    "tt": "tt, 1.80 V, 27 C, typical passives",
+    "ss_cold": "ss, 1.71 V, -40 C, high passives",
+    "ff_hot": "ff, 1.89 V, 85 C, low passives",
+    "tt_minus40": "tt, 1.80 V, -40 C, typical passives",
+    "tt_0": "tt, 1.80 V, 0 C, typical passives",
+    "tt_55": "tt, 1.80 V, 55 C, typical passives",
+    "tt_85": "tt, 1.80 V, 85 C, typical passives",
+}
+
+
+class RecordsError(RuntimeError):
+    """A run or a file that leaves a record incomplete."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    bench: str
+    corner: str
+    parameter: str = ""
+    value: float = 0
+
+    @property
+    def name(self):
+        if self.parameter:
+            return f"{self.bench}-{self.corner}-{self.parameter}-{self.value:g}"
+        return f"{self.bench}-{self.corner}"
+
+
+# ------------------------------------------------------------------
+# Records and their runs
+# ------------------------------------------------------------------
+
+RECORDS = {
+    "supply": [Run("supply", corner) for corner in CORNERS],
+    "leakage": [Run("leakage", corner, "leak_na", leakage) for corner in CORNERS for leakage in LEAKAGES_NA],
+    "overload": [Run("overload", corner) for corner in CORNERS]
+    + [Run("channel", corner) for corner in CORNERS]
+    + [Run("overload_held", corner, "delay_us", delay) for corner in CORNERS for delay in DELAYS_US],
+    "phases": [Run("phases", "ff_hot", "phase_ns", phase) for phase in PHASES_NS],
+    "temperature": [Run(bench, corner) for corner in TEMPERATURES for bench in ("peaking", "channel", "enc")],
+    "powerup": [Run("powerup", corner) for corner in CORNERS],
+}
+
+
+# ------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------
+
+def figures_of(line):
+    """{name: text} from the part of signoff's line after the colon, or None if it is not a list of figures."""
+    figures = {}
+    for item in line.split(", "):
+        match = re.fullmatch(r"([A-Za-z_]\w*)=(\S+)", item)
+        if not match:
+            return None
+        figures[match[1]] = match[2]
+    return figures
+
+
+def simulate(record, run):
+    folder = RUNS / record / run.name
+    command = ["signoff", "sim", CONFIG, run.bench, "--corner", run.corner, "--out", str(folder), "-j", "1"]
+    if run.parameter:
+        command += ["--at", f"{run.parameter}={run.value:g}"]
+    print(" ".join(command), flush=True)
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (RUNS / record / f"{run.name}.log").write_text(done.stdout + done.stderr)
+
+    result = {"bench": run.bench, "corner": run.corner, "parameter": run.parameter, "value": run.value,
+              "seconds": round(seconds), "folder": str(folder.relative_to(ROOT)), "figures": {}, "failure": ""}
+    pattern = re.compile(rf"{re.escape(run.bench)} {re.escape(run.corner)}(?: \S+=\S+)?: (.*)")
+    lines = [match[1] for match in map(pattern.fullmatch, done.stdout.splitlines()) if match]
+    if len(lines) != 1:
+        result["failure"] = f"signoff printed {len(lines)} lines of figures (exit {done.returncode})"
+        return result
+    figures = figures_of(lines[0])
+    if figures is None:
+        result["failure"] = lines[0].split("; see ")[0]
+        return result
+
+    # signoff sim exits 1 when a row of the channel's configuration misses,
+    # which is not a failed run here, so only a line of another kind is.
+    other = [line for line in (done.stdout + done.stderr).splitlines()
+             if line.strip() and not pattern.fullmatch(line) and not line.startswith(("row ", "Not a sign-off."))]
+    if done.returncode != 0 and other:
+        result["failure"] = f"signoff exited {done.returncode} after printing figures: {other[0]}"
+    else:
+        result["figures"] = figures
+    return result
+
+
+def run_records(names, command, stamp):
+    jobs = [(name, run) for name in names for run in RECORDS[name]]
+    for name in names:
+        (RUNS / name).mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(AT_ONCE) as pool:
+        results = list(pool.map(lambda job: simulate(*job), jobs))
+    for name in names:
+        runs = [result for (record, _), result in zip(jobs, results) if record == name]
+        (RUNS / name / "record.json").write_text(json.dumps({"command": command, "stamp": stamp, "runs": runs}, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------
+# Reading a record
+# ------------------------------------------------------------------
+
+class Record:
+    """The runs of one record as build/records/NAME/record.json holds them."""
+
+    def __init__(self, name):
+        path = RUNS / name / "record.json"
+        self.name = name
+        self.present = path.is_file()
+        data = json.loads(path.read_text()) if self.present else {"command": "", "stamp": "", "runs": []}
+        self.command = data["command"]
+        self.stamp = data["stamp"]
+        self.runs = data["runs"]
+        self.missing = []
+
+    def find(self, bench, corner, parameter="", value=0):
+        for run in self.runs:
+            if (run["bench"], run["corner"], run["parameter"]) == (bench, corner, parameter) and run["value"] == value:
+                return run
+        raise RecordsError(f"build/records/{self.name}/record.json holds no run of {bench} at {corner}")
+
+    def number(self, run, figure):
+        """The figure as a float, or None after noting why it is not there."""
+        if run["failure"]:
+            return None
+        text = run["figures"].get(figure)
+        where = f"{run['bench']} at {run['corner']}" + (f", {run['parameter']} = {run['value']:g}" if run["parameter"] else "")
+        try:
+            return float(text)
+        except (TypeError, ValueError):
+            said = "was not printed" if text is None else f"was printed as {text}"
+            self.missing.append(f"{figure} of {where} {said}")
+            return None
+
+    def cell(self, run, figure, digits=4, scale=1):
+        value = self.number(run, figure)
+        if value is not None:
+            return significant(value * scale, digits)
+        return "failed" if run["failure"] else "missing"
+
+    def failures(self):
+        lines = [f"{run['bench']} at {run['corner']}"
+                 + (f", {run['parameter']} = {run['value']:g}" if run["parameter"] else "")
+                 + f": {run['failure']} (see {run['folder']})"
+                 for run in self.runs if run["failure"]]
+        return list(dict.fromkeys(lines + self.missing))
+
+
+# ------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------
+
+def significant(value, digits):
+    text = f"{value:#.{digits}g}"
+    return text if "e" in text else text.rstrip(".")
+
+
+def table(header, lines, widths):
+    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for line in [header, *lines]:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {entry}" for entry in line[1:]]
+    return out + [""]
+
+
+def heading(number, title):
+    text = f"{number} {title}"
+    return [text, "=" * len(text), ""]
+
+
+def stamp_text(record):
+    seconds = sum(run["seconds"] for run in record.runs)
+    failed = sum(1 for run in record.runs if run["failure"])
+    return [f"The tables of this section come from `{record.command}` of {record.stamp},",
+            f"{len(record.runs)} runs ({failed} failed) that took {seconds / 60:.1f} minutes of simulation in all.", ""]
+
+
+def failure_list(record):
+    found = record.failures()
+    if not found:
+        return ["Every run of this section ended normally and printed every figure.", ""]
+    out = ["These runs failed or left a figure out, as signoff printed them.", ""]
+    return out + [f"* {line}" for line in found] + [""]
+
+
+def not_run(record):
+    return [f"This record has not been run. build/records/{record.name}/record.json, which",
+            f"`make records-{record.name}` writes, is not present, so no figure is given.", ""]
+
+
+def supply_section(record):
+    text = heading(2, "Supply rejection")
+    text += ["A sine of 1 mV was put on vdd, and then on vdd_in, at 10 Hz to 10 MHz, and the",
+             "shaper output was read by ac analysis. The output is referred to the input as the",
+             "charge whose shaped pulse peaks at the same amplitude. The ac magnitude in mV for",
+             "1 mV of supply is divided by the peak of the shaper output per fC, which the same",
+             "run takes from a 100 fC pulse in a transient.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The peak of the shaper output per fC of each corner is given below.", ""]
+    lines = [[corner, record.cell(record.find("supply", corner), "shaper_gain_mv_fc")] for corner in CORNERS]
+    text += table(["Corner", "Shaper peak (mV/fC)"], lines, [20, 20])
+    text += ["The equivalent input charge per mV of supply is given below in fC/mV, with the",
+             "largest value of the sweep and its frequency.", ""]
+    lines = []
+    for corner in CORNERS:
+        run = record.find("supply", corner)
+        for supply in ("vdd", "vdd_in"):
+            lines.append([corner, supply, *[record.cell(run, f"{supply}_{key}_fc_mv", 3) for key, _ in FREQUENCIES],
+                          record.cell(run, f"{supply}_worst_fc_mv", 3), record.cell(run, f"{supply}_worst_hz", 3, 1e-3)])
+    text += table(["Corner", "Supply", *[label for _, label in FREQUENCIES], "Largest", "At (kHz)"], lines,
+                  [12, 10, 10, 10, 10, 10, 10, 10, 10])
+    edge = [f"{corner} ({supply})" for corner in CORNERS for supply in ("vdd", "vdd_in")
+            if record.number(record.find("supply", corner), f"{supply}_worst_hz") == SWEEP_START_HZ]
+    if edge:
+        text += [f"The largest value of {', '.join(edge)} lies at 10 Hz, the start of the sweep, so the",
+                 "response may still rise below it.", ""]
+    return text + failure_list(record)
+
+
+def leakage_section(record):
+    text = heading(3, "Detector leakage")
+    text += ["The whole channel ran the events of the channel bench with the detector leakage",
+             "set to each value in turn, one run each. The conversion gain is the held signal of",
+             "100 fC over 100 fC, and the baseline is the held output with no charge. Each run",
+             "sets its own hold delay from its tracked pulse, so a peak that moves across the middle",
+             "of a clock period moves the hold by one period.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    for figure, words in (("gain_mv_fc", "The conversion gain in mV/fC is given below."),
+                          ("held_baseline_mv", "The held baseline in mV is given below."),
+                          ("hold_count", "The hold delay that the tracked pulse gave, in clock periods, is given below.")):
+        text += [words, ""]
+        lines = [[f"{leakage} nA", *[record.cell(record.find("leakage", corner, "leak_na", leakage), figure, 5)
+                                     for corner in CORNERS]] for leakage in LEAKAGES_NA]
+        text += table(["Leakage", *CORNERS], lines, [16, 16, 16, 16])
+    return text + failure_list(record)
+
+
+def overload_section(record):
+    text = heading(4, "Overload")
+    text += ["A 100 fC pulse sets a band of 1 % of its shaper peak, and 1 pC follows 28 us later.",
+             "The return time runs from the 1 pC pulse to the last instant at which the shaper",
+             "output lies outside that band about its baseline before the pulse. The undershoot",
+             "is the deepest point below the baseline after the 1 pC peak, in % of the 100 fC peak.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The return after 1 pC is given below.", ""]
+    lines = []
+    for corner in CORNERS:
+        run = record.find("overload", corner)
+        lines.append([corner, record.cell(run, "peak_100fc_mv"), record.cell(run, "peak_1pc_mv"),
+                      record.cell(run, "return_us", 3), record.cell(run, "undershoot_pct", 3)])
+    text += table(["Corner", "100 fC peak (mV)", "1 pC peak (mV)", "Return (us)", "Undershoot (%)"], lines,
+                  [14, 16, 16, 14, 16])
+    text += ["In the whole channel a 100 fC pulse was held at each delay after 1 pC, one run each,",
+             "at the hold count that a tracked 100 fC pulse of the same run gave. The undisturbed",
+             "signal is the channel bench's held 100 fC at the same corner. The difference is the",
+             "held signal after 1 pC less the undisturbed one, in % of the latter.", ""]
+    lines = []
+    for corner in CORNERS:
+        reference = record.number(record.find("channel", corner), "held_signal_mv")
+        for delay in DELAYS_US:
+            run = record.find("overload_held", corner, "delay_us", delay)
+            late = record.number(run, "late_signal_mv")
+            difference = significant((late - reference) / reference * 100, 3) if None not in (late, reference) else "none"
+            lines.append([corner, f"{delay}", record.cell(run, "late_signal_mv"),
+                          significant(reference, 4) if reference is not None else "none", difference])
+    text += table(["Corner", "Delay (us)", "Held (mV)", "Undisturbed (mV)", "Difference (%)"], lines,
+                  [14, 12, 14, 18, 16])
+    return text + failure_list(record)
+
+
+def phases_section(record):
+    text = heading(5, "Clock phase of the charge")
+    text += ["At ff_hot, where the pulse is shortest, the whole channel held 100 fC arriving at",
+             "four phases after a rising clock edge, one run each. The start input moved with the",
+             "charge and was still taken on the same clock edge, so the hold instant stayed where",
+             "the tracked pulse put it and the pulse moved under it. The spread is the largest held",
+             "signal less the smallest, also in % of the signal at phase 0.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The held signal and baseline at each phase are given below.", ""]
+    runs = [record.find("phases", "ff_hot", "phase_ns", phase) for phase in PHASES_NS]
+    lines = [["ff_hot", f"{phase}", record.cell(run, "held_signal_mv", 5), record.cell(run, "held_baseline_mv", 5),
+              record.cell(run, "hold_after_charge_us", 4)] for phase, run in zip(PHASES_NS, runs)]
+    text += table(["Corner", "Phase (ns)", "Held signal (mV)", "Held baseline (mV)", "Hold after charge (us)"],
+                  lines, [12, 12, 18, 18, 20])
+    signals = [record.number(run, "held_signal_mv") for run in runs]
+    text += ["The spread over the four phases is given below.", ""]
+    if None in signals:
+        spread = ["ff_hot", "none", "none"]
+    else:
+        spread = ["ff_hot", significant(max(signals) - min(signals), 3),
+                  significant((max(signals) - min(signals)) / signals[0] * 100, 3)]
+    text += table(["Corner", "Spread (mV)", "Spread (%)"], [spread], [12, 16, 16])
+    return text + failure_list(record)
+
+
+def temperature_section(record):
+    text = heading(6, "Temperature")
+    text += ["The peaking, channel and ENC benches ran at five temperatures with tt transistors,",
+             "1.80 V and typical passives. The peaking time is that of 100 fC at the shaper output,",
+             "the conversion gain is the channel bench's held 100 fC, and the ENC is at 100 pF and 2 nA.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The figures at each temperature are given below.", ""]
+    lines = [[f"{temperature}", corner, record.cell(record.find("peaking", corner), "tpeak_us"),
+              record.cell(record.find("channel", corner), "gain_mv_fc"), record.cell(record.find("enc", corner), "enc_e")]
+             for corner, temperature in TEMPERATURES.items()]
+    text += table(["Temperature (C)", "Corner", "Peaking time (us)", "Conversion gain (mV/fC)", "ENC (e-)"], lines,
+                  [16, 14, 18, 22, 14])
+    return text + failure_list(record)
+
+
+def powerup_section(record):
+    text = heading(7, "Power-up")
+    text += ["Both supplies ramp from 0 V over 100 us in the powerup bench. The input has settled",
+             "when it stays within 1 % of its final level, and the shaper output when it stays",
+             "within 1 mV of its own. Both times count from the end of the ramp.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The settling times are given below.", ""]
+    lines = []
+    for corner in CORNERS:
+        run = record.find("powerup", corner)
+        lines.append([corner, record.cell(run, "settle_ms", 3), record.cell(run, "shaper_settle_ms", 3),
+                      record.cell(run, "input_final_v", 4)])
+    text += table(["Corner", "Input settled (ms)", "Shaper settled (ms)", "Input level (V)"], lines,
+                  [14, 20, 20, 18])
+    return text + failure_list(record)
+
+
+SECTIONS = {"supply": supply_section, "leakage": leakage_section, "overload": overload_section,
+            "phases": phases_section, "temperature": temperature_section, "powerup": powerup_section}
+
+
+def write():
+    text = [
+        ".. Generated by tools/records.py (make records) from the runs named in each section. Do not edit.",
+        "",
+        "=================================",
+        "umbcsa channel, recorded runs",
+        "=================================",
+        "",
+        *heading(1, "Conditions"),
+        "These records describe the channel beyond the rows of the specification. Every",
+        f"figure comes from one `signoff sim {CONFIG}` run of one bench at one corner,",
+        "with mismatch off, on the netlists that signoff/umbcsa.toml lists (the csa core",
+        "from its extracted layout, every other block from its schematic). No figure is",
+        "judged against a limit. A run that failed, or a figure that a run did not print,",
+        "shows as failed or missing in its table and is listed after it.",
+        "",
+        "The corners used are given below.",
+        "",
+        *table(["Corner", "Conditions"], [[name, words] for name, words in CORNER_TEXT.items()], [16, 40]),
+    ]
+    failed = {}
+    for name, section in SECTIONS.items():
+        record = Record(name)
+        text += section(record)
+        failed[name] = len(record.failures())
+    OUTPUT.write_text("\n".join(text).rstrip() + "\n")
+    return failed
+
+
+def main():
+    names = sys.argv[1:] or list(RECORDS)
+    unknown = [name for name in names if name not in RECORDS]
+    if unknown:
+        print(f"records: no record named {', '.join(unknown)}; the records are {', '.join(RECORDS)}", file=sys.stderr)
+        return 2
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip()
+    if not commit or not version:
+        print("records: git or signoff gave no version", file=sys.stderr)
+        return 1
+    stamp = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d} on commit {commit} ({version})"
+    command = " ".join(["tools/records.py", *sys.argv[1:]])
+    run_records(names, command, stamp)
+    try:
+        failed = write()
+    except RecordsError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    failed = {name: count for name, count in failed.items() if name in names and count}
+    for name, count in failed.items():
+        print(f"records: {count} runs or figures of {name} failed; doc/records.rst lists them", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
