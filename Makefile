@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RECORDS  := supply leakage overload phases temperature powerup
 
-.PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records plots clean
+.PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records baseline_shares plots clean
 
 all: netlists rtl layout
 
@@ -102,10 +102,16 @@ $(RECORDS:%=records-%): records-%: all
 model_records: all
 	$(PYTHON) tools/model_records.py
 
-# Datasheet plots, from the pulse bench and the last signoff run's inl logs
+# Baseline mismatch split along the chain, 30 samples at tt, outside CI;
+# writes doc/baseline_shares.rst
+baseline_shares: all
+	$(PYTHON) tools/baseline_shares.py
+
+# Datasheet plots, from the pulse bench at the three corners, the last
+# signoff run's inl logs and the model records (make model_records)
 plots: all
 	@mkdir -p build/plots
-	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) pulse --corner tt,ss_cold,ff_hot --out build/plots/pulse -j 3
 	$(PYTHON) tools/plots/plots.py
 
 clean:

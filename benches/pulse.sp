@@ -20,7 +20,7 @@ let pz = v(xch.pz_out)
 let shaper = v(xch.shaper_out)
 let held = v(out)
 let holding = v(hold)
-wrdata $ROOT/build/plots/pulse.txt csa pz shaper held holding
+wrdata pulse.txt csa pz shaper held holding
 meas tran shaper_peak max v(xch.shaper_out) from = 2.4u to = 9u
 .endc
 .end

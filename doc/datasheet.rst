@@ -1,31 +1,44 @@
-=======================================
-umbcsa readout channel, first cut
-=======================================
+==================================
+umbcsa APD readout channel
+==================================
 
 1 Description
 =============
 
-umbcsa is one readout channel for an avalanche photodiode behind a Ce:GAGG
-scintillator, on SKY130 at 1.71 to 1.89 V and -40 to 85 C. The APD anode
-drives the input, so the signal charge and the detector leakage both flow
-into the channel. A charge of 0 to 300 fC becomes a held voltage on a 2 pF
-load, which a system ADC reads.
+umbcsa is one readout channel for an avalanche photodiode (APD) behind a
+Ce:GAGG scintillator, for a hard X-ray monitor ASIC on SKY130, supplied at
+1.71 to 1.89 V over -40 to 85 C. The APD anode drives the input directly,
+so the signal charge and the detector leakage both flow into the channel.
+A charge of 0 to 300 fC becomes a held voltage on a 2 pF load at about
+0.61 mV/fC, which a system ADC reads. The ENC is about 1450 e- rms at
+100 pF and 2 nA.
 
-The charge amplifier integrates the charge on Cf (0.6 pF). Its DC feedback,
-a stack of nfet_01v8_lvt units in triode, returns the leakage from a node one
-gate-source voltage below the output, and six replicas of that stack on the
-same node feed the pole-zero stage. Their current is exactly six times the
-feedback current, so the pole of the charge amplifier is cancelled for any
-leakage and for a nonlinear feedback device. The pole-zero stage turns the
-current into a step that decays with tau0 = 1.23 us, and the unity-gain
-Sallen-Key shaper adds two poles at tau0 (CR-RC2). The sample-and-hold
-freezes the peak on command of the sequencer, and a PMOS source follower
-drives the load.
+The charge-sensitive amplifier (CSA) is a folded cascode whose input is an
+array of 512 pfet_01v8 units, sized against the 100 pF detector for the
+lowest series noise at a 3 us peaking time. It integrates the charge on Cf
+(0.6 pF, cap_mim_m3_1). The DC feedback Mf is a stack of nfet_01v8_lvt units
+in triode, biased from a replica, that returns the leakage from a node one
+gate-source voltage below the output. Six stacks equal to Mf hang on the
+same node and feed the pole-zero stage together with six Cf units, so their
+current is exactly six times the feedback current and the CSA's pole is
+cancelled for any leakage and for a nonlinear Mf. The pole-zero stage turns
+that current into a step that decays with tau0 = 1.23 us, and a unity-gain
+Sallen-Key shaper adds two poles at tau0, so the shape is CR-RC2. A
+sample-and-hold (transmission gate and 2 pF) freezes the peak on command of
+the sequencer, and a PMOS source follower drives the load. An injection
+cell steps a bench test voltage onto the input through 0.2 pF for the test
+mode, and a beta-multiplier bias cell with a start-up branch feeds every
+block.
 
-Every figure in this datasheet comes from simulation, in the run named
-beside it. The charge amplifier core (csa) is simulated from its extracted
-layout (capacitance only) and every other block from its schematic netlist,
-unless a run says otherwise.
+Every figure in this datasheet comes from simulation in the run named
+beside it, and says whether it comes from the model, the schematic or the
+extracted layout. Unless a run says otherwise, the charge amplifier core
+(csa) is simulated from its extracted layout (capacitance only) and every
+other block from its schematic netlist with estimated wire loads. The
+corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives)
+and ff_hot (ff, 1.89 V, 85 C, low passives). ngspice has no periodic noise
+analysis, so every noise figure is an estimate from .noise at the shaper
+output.
 
 2 Ports
 =======
@@ -42,7 +55,7 @@ vtest         input      test step amplitude, 0 to 1.5 V (100 fC at 0.5 V)
 out           output     held pulse height into 2 pF
 clk           input      10 MHz
 rst_n         input      asynchronous reset, active low
-test_en       input      a rising edge starts a test-mode sequence
+test_en       input      a rising edge requests a test-mode sequence
 trig          input      a rising edge starts a normal-mode sequence
 hold_dly      input      6-bit static hold delay in clock periods
 hold          output     high while out is held
@@ -54,17 +67,40 @@ hold          output     high while out is held
 3.1 Normal mode
 ---------------
 
-A rising edge on trig is synchronised in two flip-flops and counted on the
-third rising clock edge after it. The external charge must arrive at that
-edge. hold rises when the count reaches hold_dly, so hold comes two to three
-clock periods later than hold_dly after trig. hold falls, and the output
-tracks again, on the first clock edge at which hold is high and the
-synchronised trig is low. A trig edge that arrives while a sequence runs is
-ignored.
+While no sequence runs, the sample-and-hold tracks the shaper output. A
+rising edge on trig passes a two-flop synchroniser and an edge detector,
+and the sequence starts on the clock edge that registers the synchronised
+edge, two to three clock periods after trig. The external charge must
+arrive at that edge. hold rises when the count from the start edge reaches
+hold_dly, and the output then holds the shaper's value at that instant. A
+started sequence runs to its hold whatever trig does, and the counter
+saturates at 63. hold falls, and the output tracks again, on the first
+clock edge at which hold is high and the synchronised trig is low. A trig
+edge that arrives during a sequence is dropped.
 
-The hold delay that meets the peak moves with the corner. The whole-channel
-benches found the peak in track mode and held at the nearest count, which
-gave the values below (channel bench, `make signoff` of 2026-12-22).
+The sequencer's timing is summarised below for a start input that rises
+after clock edge n (a sequence that starts on edge n + 3).
+
+==============================  ============================================
+Event                           Clock edge
+==============================  ============================================
+Start (count 0, inj in test)    n + 3
+hold rises                      n + 3 + hold_dly
+hold and inj fall               first edge with hold high and the
+                                synchronised start input low
+Next normal start               the edge after a normal release, 2000
+                                edges after a test release
+Next test start                 300 edges after a normal release, 2000
+                                edges after a test release
+First start after reset         fifth edge after rst_n rises
+==============================  ============================================
+
+The hold delay that meets the peak moves with the corner and with
+temperature. The whole-channel benches find the peak in track mode and hold
+at the nearest count, which gave the counts below (channel bench, `make
+signoff` of 2026-12-22 on commit 290cdbf). The peak moves by 0.11 us from
+-40 to 85 C at tt (temperature record, section 8.5), so a count of 30
+serves the whole temperature range at typical process.
 
 =========  ============================  ==================  ==========
 Corner     Conditions                    Peak after charge   hold_dly
@@ -74,94 +110,313 @@ ss_cold    ss, 1.71 V, -40 C, high RC    3.66 us             37
 ff_hot     ff, 1.89 V, 85 C, low RC      2.35 us             24
 =========  ============================  ==================  ==========
 
+A charge that arrives anywhere within the 100 ns of its counting clock
+period is held within 0.08 % of the same value at ff_hot, where the pulse
+is fastest (clock-phase record, section 8.4).
+
 3.2 Test mode
 -------------
 
 A rising edge on test_en starts a test sequence in the same way, and inj
-rises on the counting edge. The injection cell then switches the far plate
-of Cinj (0.2 pF) from vss to vtest, which puts Cinj times vtest on the input.
-hold rises after hold_dly periods and falls with test_en. The plate then
-returns to vss through a current-limited ramp, which reaches 1 % of a
-1.5 V step after 107 us at tt, 151 us at ss_cold and 67 us at ff_hot, and of
-a 0.5 V step after 42.5 us, 57.9 us and 28.1 us (repeat bench). The ramp is
-slow enough for Mf to take the returned charge without driving the CSA
-output out of its range. The sequencer therefore takes no start of either kind for 2000 clock
-periods (200 us) after a test is released, so the least test period is
-200 us plus the test sequence, and a trig in that time is dropped. A test_en
-edge that arrives during a sequence or a guard is kept and served as soon as
-it can start. After a normal sequence a kept test waits 300 periods (30 us),
-so that it is not read on the tail of the real pulse. When trig and test_en
-rise on the same edge and the test can start, the test wins, and only the
-input that started a sequence releases its hold.
+rises on the start edge. The injection cell then switches the far plate
+of Cinj (0.2 pF) from vss to vtest, which puts Cinj times vtest on the
+input. hold rises after hold_dly periods and falls with test_en. The plate
+then returns to vss through a current-limited ramp, slow enough for Mf to
+take the returned charge without driving the CSA output out of its range.
+The ramp reaches 1 % of a 1.5 V step after 107 us at tt, 151 us at ss_cold
+and 67 us at ff_hot, and of a 0.5 V step after 42.5 us, 57.9 us and
+28.1 us (repeat bench, `make signoff` of 2026-12-22).
 
-4 Characteristics
-=================
+The sequencer therefore takes no start of either kind for 2000 clock
+periods (200 us) after a test is released, so the least test period is
+200 us plus the test sequence, and a trig in that time is dropped. A
+test_en edge that arrives during a sequence or a guard is kept and served
+as soon as it can start, whatever the level of test_en is by then. After a
+normal sequence a kept test waits 300 periods (30 us), so that it is not
+read on the tail of the real pulse. When trig and test_en rise on the same
+edge and the test can start, the test wins, and only the input that
+started a sequence releases its hold.
+
+3.3 Reset and power-up
+----------------------
+
+rst_n clears the sequencer at once, and its release passes a two-flop
+synchroniser, so the first start can be taken on the fifth clock edge after
+rst_n rises. From power-up with every input unknown, inj and hold are never
+unknown once reset has been asserted (reset test, section 9).
+
+After a 100 us supply ramp the bias cell starts within 10 us. The channel
+input settles within 1 % 0.44 ms after the end of the ramp at tt, 0.63 ms
+at ss_cold and 0.17 ms at ff_hot, and the shaper output within 1 mV after
+0.83 ms, 1.02 ms and 0.62 ms (power-up record, section 8.6). Until then the
+CSA output sits at the top while the 100 pF detector charges through Mf.
+
+4 Electrical characteristics
+============================
+
+4.1 Rows of the specification
+-----------------------------
 
 The table below gives the figures of the run `make signoff` of 2026-12-22
-(signoff 1.6c) at its three corners. The external charge is a 10 ns current
-pulse through the detector model (100 pF, 2 nA), except for the ENC, whose
-gain comes from a 10 fC pulse with a 90 ns decay.
+(signoff 1.6c, commit 290cdbf) at the three corners. The external charge is
+a 10 ns current pulse through the detector model (100 pF, 2 nA), except for
+the ENC, whose gain comes from a 10 fC pulse with a 90 ns decay. The core
+alone is the drawn csa cell in its own configuration, with its bias lines
+fed from ideal references.
 
 ======================================  ================  =======  =======  =======
 Figure                                  Limit             tt       ss_cold  ff_hot
 ======================================  ================  =======  =======  =======
 ENC at 100 pF, 2 nA (e- rms)            at most 2500      1448     1380     1468
+ENC at 100 pF, stretch (e- rms)         at most 1800      1448     1380     1468
 Peaking time (us)                       2.25 to 3.75      2.96     3.64     2.34
-Conversion gain, held (mV/fC)           0.3 to 2.5        0.608    0.543    0.687
 INL, 0 to 300 fC, held (% of FS)        at most 2         0.13     0.10     0.17
+CSA loop phase margin, channel (deg)    at least 60       93.5     93.9     93.6
+CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
 Test mode against Cinj x step (%)       at most 3         0.023    0.109    0.038
-Return 20 us after 300 fC (%)           at most 1         0.35     0.37     0.24
-CSA loop phase margin (deg)             at least 60       93.5     93.9     93.6
-CSA loop gain at 10 Hz (dB)             at least 74       81.4     81.4     78.4
+Return 20 us after 300 fC, stretch (%)  at most 1         0.35     0.37     0.24
+Conversion gain, held (mV/fC)           0.3 to 2.5        0.608    0.543    0.687
 PZ stage loop phase margin (deg)        at least 45       69.3     78.2     58.8
 Shaper loop phase margin (deg)          at least 45       93.9     97.5     90.0
 Bias start-up (us)                      at most 50        7.7      9.3      5.5
-Second of two pulses 15 us apart (%)    at most 1         0.43     0.52     0.39
-Kept tests at 300 fC (%)                at most 3         0.10     0.12     0.03
-Plate return from 1.5 V (us)            at most 200       107      151      67
-Plate return from 0.5 V (us)            at least 20       42.5     57.9     28.1
-ota_n least Vds - Vdsat (mV)            at least 50       222      211      230
-ota_p least Vds - Vdsat (mV)            at least 50       334      282      302
 ======================================  ================  =======  =======  =======
 
 The baseline sigma over 30 mismatch samples at tt is 6.5 mV (limit 25 mV),
-the pole-zero residual 20 us after 300 fC is at most 0.43 % of the peak over
-30 samples at tt (limit 1 %), and the power at tt is 0.90 mW (limit 1.2 mW).
-The ENC is estimated from .noise at the shaper output, since ngspice has no
-periodic noise analysis. The bench log lists each device's share. At tt the
-largest are the input array (632 e-), the fold sinks (402 e-) and one device
-of the shaper amplifier (318 e-, with two more of its devices near 235 e-).
-The drawn core alone keeps 88.8 degrees of loop phase margin or more at the
-three corners (signoff/csa.toml).
+the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
+the power at tt is 0.90 mW (limit 1.2 mW), in the same run.
 
-The crossings of process, supply, temperature and passives are recorded in
-doc/crossings.rst. There every row holds but the peaking time with the
-passives against the transistors, and the pulse pair and the return after
-300 fC at ff, 1.89 V, 85 C with high passives (section 5).
+The model's held 100 fC signal, read at the whole channel's hold instant,
+agrees with the transistors' within 0.80 % at tt, 1.41 % at ss_cold and
+0.47 % at ff_hot (limit 3 %, model bench, `make model_records` of
+2026-12-22 on commit d09a428). The model is described in section 5.
 
-The two plots below show one 100 fC event at tt, tracked and then held
-(pulse bench), and the deviation of the held output from its fitted line in
-the inl bench of the same signoff run, both with the extracted core
-(`make plots` after the run of 2026-12-22).
+4.2 Rows of the project
+-----------------------
 
-.. image:: img/pulse.png
+The rows below guard the test mode, the headroom and the matching that the
+review of the schematic channel found short. Their figures come from the
+same run as section 4.1.
+
+=============================================  ================  =======  =======  =======
+Figure                                         Limit             tt       ss_cold  ff_hot
+=============================================  ================  =======  =======  =======
+Test kept during a pulse against one kept      at most 3         0.10     0.12     0.03
+during the guard, 300 fC (%)
+Plate return from 1.5 V (us)                   at most 200       107      151      67
+Plate return from 0.5 V (us)                   at least 20       42.5     57.9     28.1
+CSA loop gain at 10 Hz (dB)                    at least 74       81.4     81.4     78.4
+Second of two 100 fC pulses 15 us apart (%)    at most 1         0.43     0.52     0.39
+ota_n least Vds - Vdsat (mV)                   at least 50       222      211      230
+ota_p least Vds - Vdsat (mV)                   at least 50       334      282      302
+=============================================  ================  =======  =======  =======
+
+The pole-zero residual 20 us after 300 fC is at most 0.43 % of the peak over
+30 mismatch samples at tt (limit 1 %).
+
+4.3 Crossings
+-------------
+
+The crossings of process, supply, temperature and passives were run once
+outside CI (`make crossings` of 2026-12-22 on commit 3170541, doc/crossings.rst).
+Every row holds there but three. The peaking time misses its window at the
+four crossings of the passives against the transistors, and at ff, 1.89 V,
+85 C with high passives the pulse pair reads 1.0007 % (limit 1 %) and the
+return 20 us after 300 fC 1.02 % (stretch limit 1 %). Section 11 gives the
+reasons.
+
+5 Model
+=======
+
+The channel model (Channel model, design notes) is a chain of linear blocks
+whose parameters the model bench fits to block simulations at each corner:
+the pz current of the CSA and its pole-zero network (a fast part through
+the CSA's rise and a slow residual of the cancellation), the pole-zero
+stage's transresistance and tau0, the shaper's double pole, and the
+follower's DC transfer. The noise is the input-referred spectrum solved at
+20, 100 and 200 pF, passed through the chain. The table below gives the
+model's figures of `make model_records` of 2026-12-22 on commit d09a428.
+
+=======================================  =======  =======  =======
+Figure (model)                           tt       ss_cold  ff_hot
+=======================================  =======  =======  =======
+Held 100 fC signal (mV)                  60.33    53.50    68.37
+Held 100 fC signal, transistors (mV)     60.82    54.26    68.69
+Conversion gain (mV/fC)                  0.603    0.535    0.684
+Peaking time at the shaper (us)          3.02     3.73     2.38
+INL, 0 to 300 fC on a 5 fC grid (%)      0.066    0.026    0.120
+ENC at 100 pF (e-)                       1438     1378     1454
+ENC intercept, 0 to 200 pF (e-)          996      978      986
+ENC slope, 0 to 200 pF (e-/pF)           5.11     4.68     5.33
+=======================================  =======  =======  =======
+
+The model's INL is about half of the transistors' (section 7), because it
+holds the pole-zero stage and the shaper linear. Its fitted parameters are
+in doc/model.rst.
+
+6 Noise
+=======
+
+The ENC against detector capacitance is shown below at 2 nA of leakage,
+from the model (lines) and from the enc bench at 20, 50, 100, 150 and
+200 pF (points, `make model_records` of 2026-12-22 on commit d09a428). The
+model lies within 4 % of the transistors from 20 to 200 pF.
+
+.. image:: img/enc_capacitance.png
+
+The enc bench's log lists each device's share at tt. The largest are the
+input array (632 e-), the fold sinks (402 e-) and one device of the shaper
+amplifier (318 e-, with two more of its devices near 235 e-), in the run of
+section 4.1. The ENC at 100 pF rises from 1326 e- at -40 C to 1534 e- at
+85 C at tt (temperature record, section 8.5).
+
+7 Linearity
+===========
+
+The deviation of the held output from its fitted line is shown below, for
+the inl bench's seven charges of each corner in the run of section 4.1
+(points) and for the model on a 5 fC grid (dashed, `make model_records`).
+The transistors' INL is at most 0.17 % of full scale.
 
 .. image:: img/linearity.png
 
-5 Open items
-============
+8 Recorded characteristics
+==========================
+
+The records below were run outside CI by `make records` (doc/records.rst),
+`make model_records` and `make baseline_shares`. Each section names its run.
+
+8.1 Supply rejection
+--------------------
+
+One millivolt on a supply appears at the shaper output like the charge
+given below (supply record, `make records` of 2026-12-22). vdd_in sets the
+level of the input, so its ripple drives the detector capacitance and the
+input array directly and reads as about 145 fC per mV in the shaper's band.
+vdd_in must therefore be filtered on the board to about 1.6 uV rms between
+10 kHz and 1 MHz, so that its share stays below the channel's own ENC.
+
+=========  ======  =============  =============  ==============
+Corner     Supply  10 kHz (fC)    100 kHz (fC)   Largest (fC)
+=========  ======  =============  =============  ==============
+tt         vdd     0.033          0.114          0.114
+tt         vdd_in  29.9           143            145
+ss_cold    vdd     0.036          0.132          0.139
+ss_cold    vdd_in  35.8           134            145
+ff_hot     vdd     0.060          0.098          0.120
+ff_hot     vdd_in  24.2           143            144
+=========  ======  =============  =============  ==============
+
+8.2 Detector leakage
+--------------------
+
+From 0 to 5 nA of leakage the conversion gain moves by at most 0.3 % and
+the held baseline by 2.6 to 3.1 mV per nA at the three corners (leakage
+record, `make records` of 2026-12-22).
+
+8.3 Overload
+------------
+
+After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
+after 62.6 us at tt, 60.9 us at ss_cold and 61.1 us at ff_hot. A 100 fC
+pulse held 20 us after the overload reads up to 2.2 % high, 40 us after it
+up to 1.9 % low and 80 us after it within 0.51 % (overload record, `make
+records` of 2026-12-22).
+
+8.4 Clock phase
+---------------
+
+At ff_hot, a charge that arrives 0, 25, 50 or 75 ns after its counting
+clock edge is held at 68.695 to 68.748 mV, a spread of 0.08 % of the
+signal (clock-phase record, `make records` of 2026-12-22).
+
+8.5 Temperature
+---------------
+
+The table below gives the figures at tt process, 1.80 V and typical
+passives (temperature record, `make records` of 2026-12-22).
+
+===========  ================  ==================  ========
+Temperature  Peaking time      Conversion gain     ENC
+===========  ================  ==================  ========
+-40 C        2.916 us          0.6073 mV/fC        1326 e-
+0 C          2.941 us          0.6075 mV/fC        1402 e-
+27 C         2.961 us          0.6082 mV/fC        1448 e-
+55 C         2.990 us          0.6087 mV/fC        1492 e-
+85 C         3.026 us          0.6091 mV/fC        1534 e-
+===========  ================  ==================  ========
+
+8.6 Power-up
+------------
+
+After a 100 us supply ramp the channel input settles within 1 % 0.44 ms
+after the ramp at tt, 0.63 ms at ss_cold and 0.17 ms at ff_hot, and the
+shaper output within 1 mV after 0.83 ms, 1.02 ms and 0.62 ms (power-up
+record, `make records` of 2026-12-22).
+
+8.7 Baseline mismatch
+---------------------
+
+BASELINE_SHARES
+
+9 Sequencer
+===========
+
+The sequencer is synthesisable SystemVerilog (rtl/sequencer.sv). Its
+self-checking testbench runs a reference model of the protocol beside it,
+with 27 directed cases and fixed-seed random runs, and compares inj and
+hold on every clock. The reset test starts with every input unknown and
+checks that inj and hold are never unknown or floating once reset has been
+asserted. The stock OpenROAD flow places and routes it for sky130hd at
+10 MHz with its slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+corners and a 5 % derate. The figures below come from `signoff sim
+signoff/umbcsa.toml logic flow --corner tt` of 2026-12-22 on the sources of
+commit d09a428.
+
+=========================================  ==============  ====================
+Figure                                     Limit           Value
+=========================================  ==============  ====================
+Testbench failures (2,450,170 compares)    0               0
+Unknown outputs after reset                0               0
+Routing violations                         0               0
+Worst setup slack                          at least 0 ns   76.3 ns
+Worst hold slack                           at least 0 ns   0.111 ns
+Cells, fill aside                                          244
+Cell area in the core                                      1810 of 4817 um2
+Power at 10 MHz, slow and fast corner                      30.1 and 42.5 uW
+=========================================  ==============  ====================
+
+The power is the flow's estimate with 0.1 toggles per clock on every
+input, which the sequencer's inputs never reach. With the inputs idle it
+is 15.9 uW at the slow corner and 22.2 uW at the fast one.
+
+10 Layout
+=========
+
+The charge amplifier core is drawn by a Magic Tcl script from the kit's
+device generators (Charge amplifier, layout notes). The input array of 512
+units surrounds its 17 replica units in a common-centroid grid with a ring
+of dummies, Mf and the Mz stacks are interdigitated in one p-well, and Cf
+and the six Cpz units form a 3 x 3 MIM array with Cf in the centre. The
+cell measures 246.0 um by 251.2 um, with no DRC error in the KLayout and
+Magic decks and an LVS match of 268 devices (`make signoff` of
+2026-12-22). The channel simulates its capacitance-only extraction.
+
+.. image:: img/csa_layout.png
+
+11 Not met
+==========
 
 The peaking time misses its window at the four crossings of the passives
 against the transistors: 2.10 us at ss, 1.71 V, -40 C with low passives,
-2.246 us at ff, 1.89 V, -40 C with low passives, 4.05 us at ff, 1.89 V, 85 C
-with high passives and 3.78 us at ss, 1.71 V, 85 C with high passives
-(`make crossings` of 2026-12-22). R C
-spans 0.71 to 1.37 times its typical value between them, 1.94 : 1 against
-the 1.67 : 1 of the window, so a peaking trim is needed there. At ff,
-1.89 V, 85 C with high passives tau0 is 1.37 times typical, and the pole-zero
-tail 15 us after a 100 fC pulse lifts the next one by 1.0007 % (limit 1 %),
-while the output is 1.02 % from its baseline 20 us after 300 fC (stretch
-limit 1 %). The Python
-model, the sequencer's logic bench, reset test and flow, and two of the four
-planted faults are not built yet. Every open item stands in signoff/pending
-with its reason.
+2.246 us at ff, 1.89 V, -40 C with low passives, 4.05 us at ff, 1.89 V,
+85 C with high passives and 3.78 us at ss, 1.71 V, 85 C with high passives.
+R C spans 0.71 to 1.37 times its typical value between them, 1.94 : 1
+against the 1.67 : 1 of the window, so no centring of tau0 holds both ends
+and a peaking trim is needed there.
+
+At ff, 1.89 V, 85 C with high passives tau0 is 1.37 times typical, and the
+pole-zero tail 15 us after a 100 fC pulse lifts the next one by 1.0007 %
+(limit 1 %), while the output is 1.02 % from its baseline 20 us after
+300 fC (stretch limit 1 %).
+
+Both stand in signoff/pending with these reasons.

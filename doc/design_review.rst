@@ -6,8 +6,8 @@ The plan was reviewed twice before design work, from the requirements and
 the plan alone, its changes in the first cut once more (section 3), and the
 schematic channel at its corners and crossings (section 4). Each row below gives the failing case that was shown, its
 severity, the fix now in the design (or the reason for none), and the test
-or run that covers it. A test or run that does not exist yet is marked as
-later work and is listed in signoff/pending.
+or run that covers it. Every row is now covered by a row of signoff, a
+planted fault or a recorded run.
 
 1 Findings of the first review
 ==============================
@@ -29,15 +29,17 @@ and the budgets.
        terms and the loop delays are counted.
      - serious
      - tau0 = 1.35 us, so C1 R1 = 4 C2 R2 = 2.7 us.
-     - Row peaking_time at every corner in CI. The crossings run with
-       passives against transistors is later work.
+     - Row peaking_time at every corner in CI, and the crossings run
+       (doc/crossings.rst), where the four crossings of the passives
+       against the transistors miss and are listed in signoff/pending.
    * - 2
      - A fixed hold_dly holds 3.5 % to 6.8 % below the moving peak.
      - serious
      - Every whole-channel bench finds the peak in track mode and holds at
        the nearest count (benches/inc/hold_count.inc).
-     - Rows function_typical, function_corners, inl and test_mode. The
-       model comparison and the four-phase run at ff_hot are later work.
+     - Rows function_typical, function_corners, inl, test_mode and
+       model_agreement (the model read at the channel's hold instant), and
+       the clock-phase record at ff_hot (0.08 % spread, doc/records.rst).
    * - 3
      - Fold sinks of 120 to 480 um2 add 1160 to 2270 e- of flicker noise.
      - serious
@@ -51,38 +53,46 @@ and the budgets.
      - serious
      - One mirror step from the core to Iped, devices of at least 216 um2
        at gm/Id 5.7.
-     - Row baseline_sigma (30 samples). The share of each contributor is
-       later work.
+     - Row baseline_sigma (30 samples), and the share of each step of the
+       chain in make baseline_shares (doc/baseline_shares.rst).
    * - 5
      - At the low-capacitance crossing 300 fC drives the CSA output below
        the fold headroom.
      - serious
      - Cf 0.6 pF, Cpz 3.6 pF, Cfb 2.4 pF, PZ gain 1.5.
-     - Row inl at every corner. INL at the crossings is later work.
+     - Row inl at every corner, and at the crossings (at most 0.41 %,
+       doc/crossings.rst).
    * - 6
      - A single L = 20 um feedback device saturates near the 2 nA leakage.
      - serious
      - Mf and each Mz are stacks of 16 units of 0.42/20, biased for a
        saturation current near 7 nA.
-     - Rows function_typical and recovery. The leakage sweep to 5 nA and
-       the 1 pC overload are later work.
+     - Rows function_typical and recovery, and the leakage (0 to 5 nA) and
+       1 pC overload records at the three corners (doc/records.rst).
    * - 7
      - At inj release the CSA output must rise by Q/Cf and clips at ff_hot.
      - moderate
      - The far plate returns to vss through a current-limited ramp of
        28 us from 0.5 V.
-     - Two test pulses 50 us apart at ff_hot: later work.
+     - Rows injection_ramp_min, test_ramp and kept_tests at every corner.
+       The planned run of two tests 50 us apart was replaced by kept_tests,
+       because the guard of row 11 no longer lets a test start 50 us after
+       another: the second is kept and served after the guard.
    * - 8
      - 1 mV on the input-array supply is 100 fC at the input.
      - moderate
      - The input array and the vref replica have their own pin, vdd_in.
-     - The charge per mV of vdd and vdd_in: later work.
+     - The supply record at the three corners (doc/records.rst): about
+       0.1 fC per mV on vdd and 145 fC per mV on vdd_in in the shaper's
+       band, so vdd_in needs its board filter (datasheet, section 8.1).
    * - 9
      - A start taken as a level loses one-clock starts and short strobes.
      - moderate
      - The sequencer latches a started sequence to its hold and takes no
        new start before release.
-     - Logic bench cases: later work (row logic_bench).
+     - Row logic_bench: the testbench's cases one_clock_trig,
+       one_clock_test, falls_before_hold_normal and _test, test_and_trig,
+       hold_dly_0 and hold_dly_63 (Sequencer notes, section 1.4).
    * - 10
      - A supply ramp alone can start the bias core without its start-up
        branch.
@@ -125,8 +135,10 @@ nothing. Both of its cases held for the plan.
      - A test_en edge is kept pending until it is served after release,
        test_en wins a simultaneous start, and only the input that started a
        sequence releases its hold.
-     - Logic bench cases: later work (row logic_bench, and the logic_cases
-       entry of signoff/pending).
+     - Row logic_bench: the testbench's cases test_during_normal,
+       test_during_normal_held, test_and_trig, test_and_trig_in_settle,
+       test_in_guard and release_by_trig_only, and the planted fault
+       sequencer_guard_one_late.
 
 3 Review of the changes to the plan
 ===================================
@@ -161,8 +173,8 @@ project's own runs then showed.
      - serious
      - The fold node and the load were given their headroom (row 18).
      - Row inl at every corner in CI and at the crossings
-       (doc/crossings.rst). The leakage sweep to 5 nA is later work
-       (signoff/pending).
+       (doc/crossings.rst), and the leakage record to 5 nA, where the gain
+       moves by at most 0.3 % (doc/records.rst).
    * - 15
      - Events 15 us apart let a test's plate ramp and a pulse's tail reach
        the next event, and the INL charges are not transients of their own.
@@ -343,6 +355,5 @@ the rows that now cover them.
        input settles within 1 % 0.44 ms after the ramp at tt (powerup
        bench, extracted core, 2026-12-22), and the README and the CSA notes
        give that time.
-     - The powerup bench, run by `signoff sim` and judged by no row. The
-       three corners of it are later work (signoff/pending, recorded
-       runs).
+     - The powerup bench, judged by no row, and the power-up record at the
+       three corners (0.17 to 0.63 ms for the input, doc/records.rst).

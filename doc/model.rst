@@ -6,7 +6,7 @@ Model records
 =============
 
 This file is written by ``make model_records`` (tools/model_records.py) and is not edited by hand.
-The run behind every figure below is that command on commit ef8c83c with local changes of 2026-12-22. The model takes its
+The run behind every figure below is that command on commit d09a428 of 2026-12-22. The model takes its
 parameters from the block runs of the model bench at each corner, with the csa core from its extracted
 layout and every other block from its schematic. Transistor figures come from the same run's whole
 channel (held signal) and from the enc bench at the capacitances named.
@@ -59,8 +59,8 @@ A straight line through the model's ENC from 0 to 200 pF, with 2 nA of leakage, 
 ==============  ====  =======  ======
 Term            tt    ss_cold  ff_hot
 ==============  ====  =======  ======
-Intercept (e-)  869   867      845   
-Slope (e-/pF)   6.53  5.93     6.90  
+Intercept (e-)  996   978      986   
+Slope (e-/pF)   5.11  4.68     5.33  
 ==============  ====  =======  ======
 
 The ENC in electrons at each capacitance is given as model / transistors where the enc bench ran.
@@ -68,17 +68,17 @@ The ENC in electrons at each capacitance is given as model / transistors where t
 ==========  ===========  ===========  ===========
 C_det (pF)  tt           ss_cold      ff_hot     
 ==========  ===========  ===========  ===========
-0           1029         1020         1002       
-20          1044 / 1180  1030 / 1143  1025 / 1176
-40          1099         1075         1089       
-60          1187         1152         1186       
-80          1302         1255         1310       
+0           1123         1100         1109       
+20          1134 / 1180  1107 / 1143  1126 / 1176
+40          1178         1144         1177       
+60          1246         1204         1251       
+80          1334         1283         1345       
 100         1438 / 1448  1378 / 1380  1454 / 1468
-120         1589         1516         1612       
-140         1751         1665         1781       
-160         1922         1823         1957       
-180         2099         1987         2140       
-200         2281 / 2088  2157 / 1974  2327 / 2124
+120         1555         1485         1575       
+140         1682         1604         1706       
+160         1818         1730         1845       
+180         1959         1863         1989       
+200         2106 / 2088  2001 / 1974  2138 / 2124
 ==========  ===========  ===========  ===========
 
 4 Linearity and line width

@@ -1,6 +1,6 @@
-==========================
+===========================
 Channel model, design notes
-==========================
+===========================
 
 1 Structure
 ===========
@@ -80,14 +80,64 @@ both fits lie within 1.7 %.
 3 Accuracy
 ==========
 
-The held 100 fC signal of the model was within 0.8 % of the whole channel
-at tt, 1.4 % at ss_cold and 0.5 % at ff_hot in the first runs of the bench
-(``signoff sim`` during design, with the extracted csa core), and the model
-lies below the transistors at each corner. The recorded figures are in
-doc/model.rst.
+The table below compares the model with the transistors in `make
+model_records` of 2026-12-22 on commit d09a428 (doc/model.rst), with the
+csa core from its extracted layout.
 
-An ENC taken with the fitted shaper in place of the measured transfers read
-7 % to 9 % low, because the Sallen-Key feedthrough above 1 MHz passes the
-series noise that the CSA's falling loop gain raises there. With the
-measured transfers, the ENC at 100 pF at tt is 1438 e- against 1448 e- from
-the enc bench.
+===================================  =======  =======  =======
+Figure                               tt       ss_cold  ff_hot
+===================================  =======  =======  =======
+Held 100 fC, model (mV)              60.33    53.50    68.37
+Held 100 fC, transistors (mV)        60.82    54.26    68.69
+Difference (%)                       0.80     1.41     0.47
+ENC at 100 pF, model (e-)            1438     1378     1454
+ENC at 100 pF, enc bench (e-)        1448     1380     1468
+INL, model (%)                       0.066    0.026    0.120
+INL, inl bench (%)                   0.13     0.10     0.17
+===================================  =======  =======  =======
+
+The model lies below the transistors at every corner. Most of the
+difference comes from the fits of the pole-zero stage and the shaper,
+which are 0.5 % to 1.7 % off between 30 and 200 kHz at ss_cold. The
+model's INL is about half of the transistors', because it holds the
+pole-zero stage and the shaper linear and takes the gain against charge
+from the CSA's pz current and the follower alone. From 20 to 200 pF the
+model's ENC lies within 4 % of the enc bench.
+
+4 Design problems met
+=====================
+
+The problems below were met while the model was built, each with its
+cause and fix.
+
+Noise capacitance. A fit of i_p^2 + (2 pi f)^2 (C + C_a)^2 (e_w^2 + K_f / f)
+to the three spectra missed by up to 11 dB and gave an ENC of 2175 e- at
+tt against 1448 e-. The spectra are not of that form below 30 kHz, where
+the amplifier capacitance of a free fit came out negative, because the
+gate bias noise of Mf and the Mz stacks reaches the pz node on two paths
+and partly cancels. The spectra are now solved exactly at each frequency
+as alpha + beta C + gamma C^2.
+
+Shaper feedthrough. With the fitted shaper in the noise integral the ENC
+read 1323 e- against 1448 e- at tt. Above 1 MHz the Sallen-Key's
+feedthrough passes series noise that the fitted double pole removes, and
+the CSA's falling loop gain raises that noise there. The noise integral
+now uses the measured transfers of the pole-zero stage and the shaper.
+
+Rise against capacitance. With the CSA's rise fixed at its 100 pF value the
+model read 12 % low at 20 pF and 9 % high at 200 pF. The closed-loop rise
+scales with the capacitance at the CSA input, so csa_step.sp repeats one
+event at 20 pF and the model scales tau_1 with C + C_in, where C_in comes
+from the two rises (34 pF at tt). The model then lies within 4 % of the
+enc bench from 20 to 200 pF.
+
+Warnings as figures. A run of the fit printed numpy's overflow warning,
+whose source line contains "fast_part = ...", and signoff read it as a
+figure. The time constants are now fitted as logarithms, which cannot
+overflow, and no warning is printed.
+
+Planted fault. A wire load of 50 pF in place of 50 fF on the shaper output
+moved the channel's held signal by 2.7 % at tt, too little for a fault that
+must fail at every corner. The fault feeds the sample-and-hold from pz_out
+instead, which leaves the conversion gain inside its rows (1.64 mV/fC at
+tt) but takes the model row to 98 % at every corner.

@@ -229,3 +229,41 @@ def test_enc_post_fails_without_device_contributions():
     text = "\n".join(line for line in (CASES / "enc_run.log").read_text().splitlines() if not line.startswith("onoise_total."))
     with pytest.raises(measure.MeasureError):
         post.enc(text)
+
+
+# ------------------------------------------------------------------
+# Variance shares
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_variance_shares_of_independent_terms(order):
+    a = [1.0, -1.0, 1.0, -1.0]
+    b = [2.0, 2.0, -2.0, -2.0]
+    series = {"a": a, "b": b}
+    terms = {name: series[name] for name in order}
+    total = [x + y for x, y in zip(a, b)]
+    shares = measure.variance_shares(terms, total)
+    assert shares["a"][1] == pytest.approx(0.2)
+    assert shares["b"][1] == pytest.approx(0.8)
+    assert shares["b"][0] == pytest.approx(2 * shares["a"][0])
+
+
+def test_a_term_that_cancels_another_has_a_negative_share():
+    a = [1.0, 2.0, 3.0, 4.0]
+    b = [-0.5, -1.0, -1.5, -2.0]
+    shares = measure.variance_shares({"a": a, "b": b}, [x + y for x, y in zip(a, b)])
+    assert shares["a"][1] == pytest.approx(2.0)
+    assert shares["b"][1] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("terms, total", [
+    ({"a": [1.0, 2.0, 3.0]}, [1.0, 2.0, 3.5]),
+    ({"a": [1.0, 2.0]}, [1.0, 2.0]),
+    ({"a": [1.0, 2.0, 3.0]}, [1.0, 2.0]),
+    ({"a": [1.0, float("nan"), 3.0]}, [1.0, 2.0, 3.0]),
+    ({"a": [1.0, 1.0, 1.0]}, [1.0, 1.0, 1.0]),
+])
+def test_variance_shares_fail_on_bad_input(terms, total):
+    with pytest.raises(measure.MeasureError):
+        measure.variance_shares(terms, total)
+

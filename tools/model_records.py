@@ -102,6 +102,7 @@ def write(results, transistors, commit, date):
              ("slow_ratio", "Pz charge of the slow residual, per input charge", "{:.4f}"),
              ("slow_us", "Residual time constant (us)", "{:.2f}"),
              ("rise_us", "CSA rise time constant (us)", "{:.3f}"),
+             ("csa_input_pf", "CSA input capacitance, from the rise at 20 pF (pF)", "{:.1f}"),
              ("csa_gain_mv_fc", "CSA charge gain (mV/fC)", "{:.3f}"),
              ("csa_decay_us", "CSA decay time constant (us)", "{:.2f}"),
              ("pz_transresistance_kohm", "Pole-zero transresistance (kohm)", "{:.1f}"),

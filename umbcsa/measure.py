@@ -122,3 +122,29 @@ def enc_electrons(noise_v, peak_v, charge_c):
     if peak_v == 0 or charge_c == 0:
         raise MeasureError("the gain needs a nonzero peak and charge")
     return noise_v * abs(charge_c) / abs(peak_v) / ELECTRON
+
+
+# ------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------
+
+def variance_shares(terms, total, tolerance=0.01):
+    """{name: (sigma, share)} of terms that add up to total over the samples.
+
+    The share is cov(term, total) / var(total), so the shares add up to one
+    and a term that cancels another has a negative share.
+    """
+    total = np.array([_finite("total", value) for value in total])
+    if len(total) < 3:
+        raise MeasureError("the shares need three samples or more")
+    values = {name: np.array([_finite(name, value) for value in series]) for name, series in terms.items()}
+    if not values or any(len(series) != len(total) for series in values.values()):
+        raise MeasureError("every term needs one value for each sample")
+    if np.max(np.abs(np.sum(list(values.values()), axis=0) - total)) > tolerance:
+        raise MeasureError("the terms do not add up to the total")
+    variance = np.var(total, ddof=1)
+    if variance == 0:
+        raise MeasureError("the total does not move over the samples")
+    return {name: (float(np.std(series, ddof=1)), float(np.cov(series, total)[0, 1] / variance))
+            for name, series in values.items()}
+

@@ -63,13 +63,28 @@ corner named. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
 | Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.43 | | | met (tt) |
 | ota_n least Vds - Vdsat | at least 50 mV | 222 | 211 | 230 | met |
 | ota_p least Vds - Vdsat | at least 50 mV | 334 | 282 | 302 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.80 | 1.41 | 0.47 | met |
+| Sequencer testbench failures | 0 | 0 | | | met (one run) |
+| Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
+| Sequencer routing violations | 0 | 0 | | | met (one run) |
+| Sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | 76.3 | | | met (one run) |
+| Sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 | | | met (one run) |
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
-DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The last
-nine rows are the project's own: the kept tests and the plate returns guard
-the test mode, and the loop gain, the pulse pair, the pole-zero residual and
-the OTA margins hold the headroom and matching that the review of the
-schematic channel found short (doc/design_review.rst, section 4).
+DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The rows
+from the kept tests to the OTA margins are the project's own: the kept tests
+and the plate returns guard the test mode, and the loop gain, the pulse
+pair, the pole-zero residual and the OTA margins hold the headroom and
+matching that the review of the schematic channel found short
+(doc/design_review.rst, section 4).
+
+The model row comes from the model bench in `make model_records` of
+2026-12-22 (commit d09a428), which runs the same bench as CI at the three
+corners. The sequencer's rows come from `signoff sim signoff/umbcsa.toml
+logic flow --corner tt` of 2026-12-22 on the sources of that commit. Both
+the testbench and the flow run once, at the corner tt of the table, because
+Icarus has no corner and the flow times its own slow and fast Liberty
+corners.
 
 At the crossings of process, supply, temperature and passives every row is
 met except the peaking time with the passives against the transistors
@@ -77,27 +92,27 @@ met except the peaking time with the passives against the transistors
 at ff, 1.89 V, 85 C with high passives the pulse pair (1.0007 %) and the
 stretch return (1.02 %), where the slow time constant leaves the pole-zero
 tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
-2026-12-22 on the extracted core).
+2026-12-22 on the extracted core). Both stand in
+[signoff/pending](signoff/pending) with their reasons.
 
-After a 100 us supply ramp the channel input settles within 1 % 0.44 ms
-after the end of the ramp, and the shaper output within 1 mV after 0.83 ms,
-at tt (powerup bench, `signoff sim signoff/umbcsa.toml powerup --corner tt`
-of 2026-12-22, on the extracted core). The CSA output sits at the top
-until the 100 pF detector has charged through Mf.
-
-The Python model and its agreement row, and the sequencer's logic bench,
-reset test and flow, are not built yet. Every open item stands in
-[signoff/pending](signoff/pending) with its reason. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+The model, its ENC against detector capacitance and the 662 keV line width
+(2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
+of supply rejection, leakage, overload, clock phase, temperature and
+power-up in [doc/records.rst](doc/records.rst), and the whole description
+in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
 
 The project needs the machine's EDA image: ngspice 45 (with d_cosim), xschem,
-Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and
-`signoff`, the sign-off command. signoff judges every bench against the locked limits; only a last
-line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every
-failure is on the pending list. Python 3 with numpy and pytest runs the
-measurement code and its tests.
+Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, the
+OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA,
+and `signoff`, the sign-off command. signoff judges every bench against the
+locked limits; only a last line of `SIGNOFF PASS` is signed off, and
+`SIGNOFF OPEN` means that every failure is on the pending list. Python 3 with
+numpy, scipy and pytest runs the model, the measurement code and its tests,
+and matplotlib draws the datasheet's plots (`make plots` and
+`make model_records` only). `scripts/setup` installs the Python packages and
+checks for the rest.
 
 ## Use
 
@@ -118,11 +133,22 @@ make test
 ```
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
-compiles the sequencer for d_cosim, `make layout` draws the csa core into
-build/layout and extracts it, and
+compiles the sequencer for d_cosim, `make flow` runs it through the
+OpenROAD flow in build/flow (under 2 minutes), `make layout` draws the csa
+core into build/layout and extracts it, and
 `signoff sim signoff/umbcsa.toml BENCH --corner tt` runs one bench at one
-corner. `make crossings` runs the benches at the crossings (about 15 minutes
-on 8 cores, outside CI) and writes doc/crossings.rst, and
+corner.
+
+The records run outside CI, and each writes its own document:
+
+| Target | Writes | Run time on 8 cores |
+|---|---|---|
+| `make crossings` | doc/crossings.rst | about 15 minutes |
+| `make records` | doc/records.rst | about 40 minutes (2 runs at once) |
+| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | about 6 minutes |
+| `make baseline_shares` | doc/baseline_shares.rst | about 3 minutes |
+| `make plots` | doc/img/pulse.png, doc/img/linearity.png (after a signoff run and model_records) | about 1 minute |
+
 `$PYTHON_EXE tools/plots/csa_layout.py` draws doc/img/csa_layout.png after
 `make layout`.
 
@@ -133,11 +159,12 @@ on 8 cores, outside CI) and writes doc/crossings.rst, and
 | xschem/ | leaf cells: csa, csa_filter, ota_n, ota_p, sample_hold, injection, bias |
 | layout/ | Magic scripts that draw and extract the csa core |
 | spice/ | pz_stage, shaper, sequencer_io and channel, hand-written |
-| rtl/ | sequencer.sv and its d_cosim top |
-| benches/ | one ngspice deck for each row, and shared includes in inc/ |
-| umbcsa/ | measurement code (INL fit, ENC arithmetic, log parsing) |
+| rtl/ | sequencer.sv, its d_cosim top, and its testbench and reset test in tb/ |
+| flow/ | OpenROAD flow settings, constraints and timing script of the sequencer |
+| benches/ | one ngspice deck for each row, shared includes in inc/, the model's block decks in model/ and the records' decks in records/ |
+| umbcsa/ | the channel model and its bench, the logic and flow commands, and measurement code (INL fit, ENC arithmetic, log parsing) |
 | signoff/ | configurations of the channel and the drawn core, the locked limits and the pending list |
-| crossings/ | configuration of the crossings, outside CI |
+| crossings/, records/ | configurations of the crossings and the records, outside CI |
 | tests/ | pytest suite, its cases and the planted faults |
-| tools/ | the crossings run and the plot scripts |
+| tools/ | the crossings, records and model-records runs, and the plot scripts |
 | doc/ | datasheet, plan review record and design notes |
