@@ -356,7 +356,23 @@ record, `make records` of 2026-12-22).
 8.7 Baseline mismatch
 ---------------------
 
-BASELINE_SHARES
+The held baseline over 30 mismatch samples at tt was split into the steps
+of the chain, read in track mode before the hold (`make baseline_shares` of
+2026-12-22 on commit 0a5b452, doc/baseline_shares.rst). The share of a step
+is its covariance with the held baseline over the variance of the held
+baseline.
+
+=========================================  ==========  =========
+Step                                       Sigma (mV)  Share (%)
+=========================================  ==========  =========
+vref, the CSA's input replica              3.08        19
+ota_n offset (pz - vref)                   1.38        4
+Iped through Rfb (pz_out - pz)             2.38        23
+Shaper (shaper_out - pz_out)               2.71        24
+Follower in track mode (out - shaper_out)  3.77        30
+Pedestal of the hold                       0.01        0
+Held baseline                              6.47        100
+=========================================  ==========  =========
 
 9 Sequencer
 ===========

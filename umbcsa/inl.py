@@ -117,14 +117,17 @@ def record(folder, header, netlist):
     return count, outputs
 
 
+def signoff_paths():
+    """(run folder, corner header, cell netlist) that signoff gives a command bench."""
+    try:
+        return tuple(pathlib.Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set; the bench runs under signoff") from None
+
+
 def main():
     try:
-        folder, header, netlist = (pathlib.Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"Error: {missing} is not set; the inl bench runs under signoff", file=sys.stderr)
-        return 1
-    try:
-        count, outputs = record(folder, header, netlist)
+        count, outputs = record(*signoff_paths())
         inl = measure.inl_percent(CHARGES_FC, outputs)
     except measure.MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)

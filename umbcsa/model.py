@@ -82,27 +82,27 @@ class Front:
             raise ModelError(f"slow_ratio must be finite, not {self.slow_ratio!r}")
 
 
+class _Positive:
+    """A parameter set whose every field must be a positive number."""
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            _positive(field.name, getattr(self, field.name))
+
+
 @dataclasses.dataclass(frozen=True)
-class PoleZero:
+class PoleZero(_Positive):
     transresistance_ohm: float
     tau0_s: float
     loop_s: float
 
-    def __post_init__(self):
-        for field in dataclasses.fields(self):
-            _positive(field.name, getattr(self, field.name))
-
 
 @dataclasses.dataclass(frozen=True)
-class Shaper:
+class Shaper(_Positive):
     gain: float
     a1_s: float
     a2_s2: float
     extra_s: float
-
-    def __post_init__(self):
-        for field in dataclasses.fields(self):
-            _positive(field.name, getattr(self, field.name))
 
 
 @dataclasses.dataclass(frozen=True)

@@ -11,7 +11,6 @@ disagreement between the model and the whole channel.
 """
 
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -302,11 +301,7 @@ def evaluate(channel, channel_log):
 
 def main():
     try:
-        folder, header, netlist = (pathlib.Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"Error: {missing} is not set; the model bench runs under signoff", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = inl.signoff_paths()
         logs = runs(folder, header, netlist)
         channel, figures = build(folder, logs)
         figures.update(evaluate(channel, logs["channel"]))
