@@ -188,7 +188,7 @@ the power at tt is 0.90 mW (limit 1.2 mW), in the same run.
 The model's held 100 fC signal, read at the whole channel's hold instant,
 agrees with the transistors' within 0.80 % at tt, 1.41 % at ss_cold and
 0.47 % at ff_hot (limit 3 %, model bench, `make model_records` of
-2026-12-22 on commit d09a428). The model is described in section 5.
+2026-12-22 on commit ba3859a). The model is described in section 5.
 
 4.2 Rows of the project
 -----------------------
@@ -234,7 +234,7 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-22 on commit d09a428.
+model's figures of `make model_records` of 2026-12-22 on commit ba3859a.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
@@ -258,7 +258,7 @@ in doc/model.rst.
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-22 on commit d09a428). The
+200 pF (points, `make model_records` of 2026-12-22 on commit ba3859a). The
 model lies within 4 % of the transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png

@@ -6,7 +6,7 @@ Model records
 =============
 
 This file is written by ``make model_records`` (tools/model_records.py) and is not edited by hand.
-The run behind every figure below is that command on commit d09a428 of 2026-12-22. The model takes its
+The run behind every figure below is that command on commit ba3859a of 2026-12-22. The model takes its
 parameters from the block runs of the model bench at each corner, with the csa core from its extracted
 layout and every other block from its schematic. Transistor figures come from the same run's whole
 channel (held signal) and from the enc bench at the capacitances named.
@@ -23,6 +23,7 @@ Pz charge through the CSA rise, per input charge    5.7186  5.7232   5.6995
 Pz charge of the slow residual, per input charge    0.2928  0.2776   0.3200
 Residual time constant (us)                         7.23    6.32     7.37  
 CSA rise time constant (us)                         0.195   0.251    0.145 
+CSA input capacitance, from the rise at 20 pF (pF)  34.3    34.7     33.5  
 CSA charge gain (mV/fC)                             1.470   1.322    1.652 
 CSA decay time constant (us)                        9.24    8.34     9.09  
 Pole-zero transresistance (kohm)                    504.0   539.6    459.1 

@@ -81,7 +81,7 @@ both fits lie within 1.7 %.
 ==========
 
 The table below compares the model with the transistors in `make
-model_records` of 2026-12-22 on commit d09a428 (doc/model.rst), with the
+model_records` of 2026-12-22 on commit ba3859a (doc/model.rst), with the
 csa core from its extracted layout.
 
 ===================================  =======  =======  =======

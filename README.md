@@ -79,7 +79,7 @@ matching that the review of the schematic channel found short
 (doc/design_review.rst, section 4).
 
 The model row comes from the model bench in `make model_records` of
-2026-12-22 (commit d09a428), which runs the same bench as CI at the three
+2026-12-22 (commit ba3859a), which runs the same bench as CI at the three
 corners. The sequencer's rows come from `signoff sim signoff/umbcsa.toml
 logic flow --corner tt` of 2026-12-22 on the sources of that commit. Both
 the testbench and the flow run once, at the corner tt of the table, because
