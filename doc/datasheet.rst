@@ -282,8 +282,10 @@ The transistors' INL is at most 0.17 % of full scale.
 8 Recorded characteristics
 ==========================
 
-The records below were run outside CI by `make records` (doc/records.rst),
-`make model_records` and `make baseline_shares`. Each section names its run.
+The records below were run outside CI by `make records` (doc/records.rst,
+on commit d09a428 of 2026-12-22), `make model_records` and `make
+baseline_shares`. Each section names its run, and every run of them ended
+normally.
 
 8.1 Supply rejection
 --------------------
