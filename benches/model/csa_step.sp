@@ -2,27 +2,16 @@
 * ------------------------------------------------------------------
 * csa_step.sp  CSA output and pz current for five charges
 * ------------------------------------------------------------------
-* pz is held at vref through vpz, as the pole-zero stage's virtual
-* ground holds it, so i(vpz) is the current of Cpz and the Mz stacks.
+* The CSA drives the pole-zero stage, and the ammeter vpz of the stages
+* reads its pz current.
 * Events are 50 us apart, six decay constants of Cf Mf. A second run
 * repeats the first event with a small detector.
 
-vsupply    vdd    0 {vdd}
-vsupply_in vdd_in 0 {vdd_in}
+.include inc/stages.inc
 
 * detector: 100 pF and 2 nA of leakage
 cdetector  in 0 100p
 ileak      0 in dc 2n
-
-* charge amplifier with its bias and the injection capacitor on in
-xbias   vdd 0 ibn_csa ibp_csa ibn_otan ibp_otap ibp_sh ibn_inj pz bias
-xcsa    in in csa_out pz vref vdd vdd_in 0 ibn_csa ibp_csa vbpf vbnf vcasn vcasnf csa
-xcsaf   ibp_csa vbpf ibn_csa vbnf vcasn vcasnf vdd 0 csa_filter
-xinj    in vtest 0 ibn_inj vdd 0 injection
-vtest   vtest_source 0 0
-rtest   vtest_source vtest 50
-vpz     pz vref 0
-cwire   pz 0 50f
 
 * charges qK (fC) at tK, each in 10 ns with 1 ns edges
 iq1 0 in pulse(0 {q1 * 1e-7} {t1} 1n 1n 9n 1)
