@@ -186,9 +186,9 @@ the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
 the power at tt is 0.90 mW (limit 1.2 mW), in the same run.
 
 The model's held 100 fC signal, read at the whole channel's hold instant,
-agrees with the transistors' within 0.80 % at tt, 1.41 % at ss_cold and
-0.47 % at ff_hot (limit 3 %, model bench, `make model_records` of
-2026-12-22 on commit ba3859a). The model is described in section 5.
+agrees with the transistors' within 0.42 % at tt, 0.01 % at ss_cold and
+0.61 % at ff_hot (limit 3 %, model bench, `make model_records` of
+2026-12-22 on commit 975edee). The model is described in section 5.
 
 4.2 Rows of the project
 -----------------------
@@ -234,31 +234,32 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-22 on commit ba3859a.
+model's figures of `make model_records` of 2026-12-22 on commit 975edee.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
-Held 100 fC signal (mV)                  60.33    53.50    68.37
+Held 100 fC signal (mV)                  61.07    54.25    69.11
 Held 100 fC signal, transistors (mV)     60.82    54.26    68.69
-Conversion gain (mV/fC)                  0.603    0.535    0.684
-Peaking time at the shaper (us)          3.02     3.73     2.38
-INL, 0 to 300 fC on a 5 fC grid (%)      0.066    0.026    0.120
-ENC at 100 pF (e-)                       1438     1378     1454
-ENC intercept, 0 to 200 pF (e-)          996      978      986
-ENC slope, 0 to 200 pF (e-/pF)           5.11     4.68     5.33
+Conversion gain (mV/fC)                  0.611    0.543    0.691
+Peaking time at the shaper (us)          3.02     3.72     2.38
+INL, 0 to 300 fC on a 5 fC grid (%)      0.123    0.084    0.166
+ENC at 100 pF (e-)                       1430     1368     1445
+ENC intercept, 0 to 200 pF (e-)          999      974      994
+ENC slope, 0 to 200 pF (e-/pF)           5.03     4.63     5.21
 =======================================  =======  =======  =======
 
-The model's INL is about half of the transistors' (section 7), because it
-holds the pole-zero stage and the shaper linear. Its fitted parameters are
-in doc/model.rst.
+The model's INL lies within 0.02 % of full scale of the transistors'
+(section 7), although it holds the shaper linear and takes the gain against
+charge from the pz current and the follower alone. Its fitted parameters
+are in doc/model.rst.
 
 6 Noise
 =======
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-22 on commit ba3859a). The
+200 pF (points, `make model_records` of 2026-12-22 on commit 975edee). The
 model lies within 4 % of the transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png

@@ -6,7 +6,7 @@ Model records
 =============
 
 This file is written by ``make model_records`` (tools/model_records.py) and is not edited by hand.
-The run behind every figure below is that command on commit ba3859a of 2026-12-22. The model takes its
+The run behind every figure below is that command on commit 975edee of 2026-12-22. The model takes its
 parameters from the block runs of the model bench at each corner, with the csa core from its extracted
 layout and every other block from its schematic. Transistor figures come from the same run's whole
 channel (held signal) and from the enc bench at the capacitances named.
@@ -19,13 +19,13 @@ The fitted parameters at each corner are listed below.
 ==================================================  ======  =======  ======
 Parameter                                           tt      ss_cold  ff_hot
 ==================================================  ======  =======  ======
-Pz charge through the CSA rise, per input charge    5.7186  5.7232   5.6995
-Pz charge of the slow residual, per input charge    0.2928  0.2776   0.3200
-Residual time constant (us)                         7.23    6.32     7.37  
-CSA rise time constant (us)                         0.195   0.251    0.145 
-CSA input capacitance, from the rise at 20 pF (pF)  34.3    34.7     33.5  
-CSA charge gain (mV/fC)                             1.470   1.322    1.652 
-CSA decay time constant (us)                        9.24    8.34     9.09  
+Pz charge through the CSA rise, per input charge    5.7955  5.8264   5.7616
+Pz charge of the slow residual, per input charge    0.2597  0.2169   0.2993
+Residual time constant (us)                         7.54    7.11     7.19  
+CSA rise time constant (us)                         0.186   0.243    0.138 
+CSA input capacitance, from the rise at 20 pF (pF)  26.6    29.7     23.5  
+CSA charge gain (mV/fC)                             1.475   1.327    1.657 
+CSA decay time constant (us)                        9.30    8.40     9.14  
 Pole-zero transresistance (kohm)                    504.0   539.6    459.1 
 tau0 (us)                                           1.237   1.505    0.985 
 Shaper double-pole time constant (us)               1.344   1.628    1.071 
@@ -44,11 +44,11 @@ The model's held signal is read at the whole channel's hold instant at each corn
 ====================================  =====  =======  ======
 Figure                                tt     ss_cold  ff_hot
 ====================================  =====  =======  ======
-Held 100 fC signal, model (mV)        60.33  53.50    68.37 
+Held 100 fC signal, model (mV)        61.07  54.25    69.11 
 Held 100 fC signal, transistors (mV)  60.82  54.26    68.69 
-Difference (%)                        0.80   1.41     0.47  
-Peaking time, model (us)              3.02   3.73     2.38  
-ENC at 100 pF, model (e-)             1438   1378     1454  
+Difference (%)                        0.42   0.01     0.61  
+Peaking time, model (us)              3.02   3.72     2.38  
+ENC at 100 pF, model (e-)             1430   1368     1445  
 ENC at 100 pF, transistors (e-)       1448   1380     1468  
 ====================================  =====  =======  ======
 
@@ -60,8 +60,8 @@ A straight line through the model's ENC from 0 to 200 pF, with 2 nA of leakage, 
 ==============  ====  =======  ======
 Term            tt    ss_cold  ff_hot
 ==============  ====  =======  ======
-Intercept (e-)  996   978      986   
-Slope (e-/pF)   5.11  4.68     5.33  
+Intercept (e-)  999   974      994   
+Slope (e-/pF)   5.03  4.63     5.21  
 ==============  ====  =======  ======
 
 The ENC in electrons at each capacitance is given as model / transistors where the enc bench ran.
@@ -69,17 +69,17 @@ The ENC in electrons at each capacitance is given as model / transistors where t
 ==========  ===========  ===========  ===========
 C_det (pF)  tt           ss_cold      ff_hot     
 ==========  ===========  ===========  ===========
-0           1123         1100         1109       
-20          1134 / 1180  1107 / 1143  1126 / 1176
-40          1178         1144         1177       
-60          1246         1204         1251       
-80          1334         1283         1345       
-100         1438 / 1448  1378 / 1380  1454 / 1468
-120         1555         1485         1575       
-140         1682         1604         1706       
-160         1818         1730         1845       
-180         1959         1863         1989       
-200         2106 / 2088  2001 / 1974  2138 / 2124
+0           1130         1100         1124       
+20          1137 / 1180  1104 / 1143  1134 / 1176
+40          1177         1138         1179       
+60          1241         1196         1248       
+80          1327         1273         1338       
+100         1430 / 1448  1368 / 1380  1445 / 1468
+120         1546         1475         1565       
+140         1673         1593         1695       
+160         1808         1720         1833       
+180         1950         1853         1977       
+200         2097 / 2088  1992 / 1974  2126 / 2124
 ==========  ===========  ===========  ===========
 
 4 Linearity and line width
@@ -90,7 +90,7 @@ The model's linearity and the 662 keV line width of Ce:GAGG (57,000 photons/MeV,
 ==================================  ======  =======  ======
 Figure                              tt      ss_cold  ff_hot
 ==================================  ======  =======  ======
-INL, 0 to 300 fC in 5 fC steps (%)  0.066   0.026    0.120 
-Gain at 100 fC (mV/fC)              0.6033  0.5350   0.6837
+INL, 0 to 300 fC in 5 fC steps (%)  0.123   0.084    0.166 
+Gain at 100 fC (mV/fC)              0.6107  0.5425   0.6911
 662 keV FWHM at 100 pF (%)          2.023   2.022    2.023 
 ==================================  ======  =======  ======

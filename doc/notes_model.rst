@@ -51,9 +51,11 @@ of the APD (F / N_pe) and the ENC over the APD's gain in quadrature.
 
 The model bench (``python3 -m umbcsa.model_bench``) runs the decks in
 benches/model at the corner that signoff sets, two at a time, and then the
-channel bench. The decks wire the leaf cells and the pole-zero stage and
-shaper themselves, each loaded by its next stage and with the channel's
-estimated wire loads, and do not include the channel netlist. A slip in the
+channel bench. The decks share one wiring of the leaf cells, the pole-zero
+stage and the shaper (benches/model/inc/stages.inc), each loaded by its next
+stage and with the channel's estimated wire loads, and do not include the
+channel netlist. A zero-volt ammeter between the CSA's pz port and the
+pole-zero stage reads the pz current. A slip in the
 channel's top-level wiring therefore shows as a disagreement between the
 model and the whole channel. The planted fault channel_hold_from_pz, which
 feeds the sample-and-hold from pz_out, is caught that way.
@@ -63,7 +65,7 @@ The decks are listed below.
 ===============  ===========================================================
 Deck             Result
 ===============  ===========================================================
-csa_step.sp      CSA output and pz current for 25 to 300 fC, pz held at vref
+csa_step.sp      CSA output and pz current for 25 to 300 fC, and 25 fC at 20 pF
 blocks_ac.sp     pole-zero stage, shaper and follower transfers, 10 Hz to 100 MHz
 follower_dc.sp   DC transfer of the sample-and-hold and follower in track mode
 noise.sp         input-referred noise at 20, 100 and 200 pF, without shot noise
@@ -81,28 +83,29 @@ both fits lie within 1.7 %.
 ==========
 
 The table below compares the model with the transistors in `make
-model_records` of 2026-12-22 on commit ba3859a (doc/model.rst), with the
+model_records` of 2026-12-22 on commit 975edee (doc/model.rst), with the
 csa core from its extracted layout.
 
 ===================================  =======  =======  =======
 Figure                               tt       ss_cold  ff_hot
 ===================================  =======  =======  =======
-Held 100 fC, model (mV)              60.33    53.50    68.37
+Held 100 fC, model (mV)              61.07    54.25    69.11
 Held 100 fC, transistors (mV)        60.82    54.26    68.69
-Difference (%)                       0.80     1.41     0.47
-ENC at 100 pF, model (e-)            1438     1378     1454
+Difference (%)                       0.42     0.01     0.61
+ENC at 100 pF, model (e-)            1430     1368     1445
 ENC at 100 pF, enc bench (e-)        1448     1380     1468
-INL, model (%)                       0.066    0.026    0.120
+INL, model (%)                       0.123    0.084    0.166
 INL, inl bench (%)                   0.13     0.10     0.17
 ===================================  =======  =======  =======
 
-The model lies below the transistors at every corner. Most of the
-difference comes from the fits of the pole-zero stage and the shaper,
-which are 0.5 % to 1.7 % off between 30 and 200 kHz at ss_cold. The
-model's INL is about half of the transistors', because it holds the
-pole-zero stage and the shaper linear and takes the gain against charge
-from the CSA's pz current and the follower alone. From 20 to 200 pF the
-model's ENC lies within 4 % of the enc bench.
+The model lies within 0.61 % of the transistors at every corner. The fits
+of the pole-zero stage and the shaper are 0.5 % to 1.7 % off between 30 and
+200 kHz at ss_cold, and the front's fit leaves up to 1.2 % of the pz charge.
+The model's INL lies within 0.02 % of full scale of the transistors'. It
+holds the shaper linear and takes the gain against charge from the pz
+current and the follower alone, so the pole-zero stage's own bend reaches
+it only through its virtual ground, which the pz current sees. From 20 to
+200 pF the model's ENC lies within 4 % of the enc bench.
 
 4 Design problems met
 =====================
@@ -128,7 +131,7 @@ Rise against capacitance. With the CSA's rise fixed at its 100 pF value the
 model read 12 % low at 20 pF and 9 % high at 200 pF. The closed-loop rise
 scales with the capacitance at the CSA input, so csa_step.sp repeats one
 event at 20 pF and the model scales tau_1 with C + C_in, where C_in comes
-from the two rises (34 pF at tt). The model then lies within 4 % of the
+from the two rises (27 pF at tt). The model then lies within 4 % of the
 enc bench from 20 to 200 pF.
 
 Warnings as figures. A run of the fit printed numpy's overflow warning,
@@ -141,3 +144,12 @@ moved the channel's held signal by 2.7 % at tt, too little for a fault that
 must fail at every corner. The fault feeds the sample-and-hold from pz_out
 instead, which leaves the conversion gain inside its rows (1.64 mV/fC at
 tt) but takes the model row to 98 % at every corner.
+
+Held pz node. The first csa_step.sp held pz at vref through a zero-volt
+source in place of the pole-zero stage. The model then read 0.8 % to 1.4 %
+below the channel and its INL at about half of the transistors' (0.066 %
+against 0.13 % at tt), because the real stage's virtual ground moves with
+the signal and changes the charge that Cpz and the Mz stacks pass. The deck
+now drives the real pole-zero stage and reads the current with an ammeter,
+and the model lies within 0.61 % with an INL within 0.02 % of the
+transistors'.

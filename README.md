@@ -63,7 +63,7 @@ corner named. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
 | Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.43 | | | met (tt) |
 | ota_n least Vds - Vdsat | at least 50 mV | 222 | 211 | 230 | met |
 | ota_p least Vds - Vdsat | at least 50 mV | 334 | 282 | 302 | met |
-| Model against transistors, held 100 fC | at most 3 % | 0.80 | 1.41 | 0.47 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.42 | 0.01 | 0.61 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
@@ -79,7 +79,7 @@ matching that the review of the schematic channel found short
 (doc/design_review.rst, section 4).
 
 The model row comes from the model bench in `make model_records` of
-2026-12-22 (commit ba3859a), which runs the same bench as CI at the three
+2026-12-22 (commit 975edee), which runs the same bench as CI at the three
 corners. The sequencer's rows come from `signoff sim signoff/umbcsa.toml
 logic flow --corner tt` of 2026-12-22 on the sources of that commit. Both
 the testbench and the flow run once, at the corner tt of the table, because
