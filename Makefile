@@ -8,6 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/umbcsa.toml
 
+# Python packages that scripts/setup put in a virtual environment, where
+# python3 is externally managed; the folder is absent elsewhere
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -40,9 +44,12 @@ build/layout/csa.gds: layout/csa.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null
 	@test -s $@
 
-# the channel's netlist of the core, with parallel units merged
-build/layout/csa_extracted.spice: build/layout/csa.gds layout/extract.tcl
+# the channel's netlist of the core, with parallel units merged; each
+# merged device then gets mult equal to its M, so that it draws the
+# mismatch of its whole group
+build/layout/csa_extracted.spice: build/layout/csa.gds layout/extract.tcl umbcsa/extraction.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null
+	$(PYTHON) -m umbcsa.extraction $@
 	@grep -q '^.subckt csa in fbk out pz vref vdd vdd_in vss ibn ibp vbpf vbnf vcasn vcasnf$$' $@
 
 # ------------------------------------------------------------------
