@@ -2,25 +2,24 @@
 * ------------------------------------------------------------------
 * baseline.sp  held output with no charge
 * ------------------------------------------------------------------
-* Event 1 holds at count 30, near the peak at typical; with no charge
-* the hold instant barely matters.
+* Event 0 holds at count 30, near the peak at typical; with no charge
+* the hold instant barely matters, so the count is fixed and the run
+* ends after the first hold.
 
 .include inc/channel_bench.inc
 .include inc/start_slots.inc
-.param trig1 = 1
+.param trig0 = 1
+.param hdb1 = 1 hdb2 = 1 hdb3 = 1 hdb4 = 1
 
 .control
 set num_threads=1
-stop when time = 9.5u
-tran 5n 24u
+tran 5n 7.5u
 meas tran level find v(vdd) at = 1u
-let count = 30
-.include inc/hold_bits.inc
-resume
-
 let event = 1
 .include inc/held_value.inc
+let hold_after = (thold - 2.351u) * 1e6
 let held_mv = held * 1e3
+echo hold_after_us = $&hold_after
 echo held_mv = $&held_mv
 .endc
 .end

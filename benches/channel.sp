@@ -3,12 +3,12 @@
 * channel.sp  conversion gain at the held output
 * ------------------------------------------------------------------
 * Event 0 tracks 100 fC to find the peak, event 1 holds the baseline
-* with no charge and event 3 holds 100 fC at the nearest count, 45 us
+* with no charge and event 2 holds 100 fC at the nearest count, 30 us
 * after event 0, where the CSA output has recovered from it.
 
 .include inc/channel_bench.inc
 .include inc/start_slots.inc
-.param q0 = 100 q3 = 100 trig1 = 1 trig3 = 1
+.param q0 = 100 q2 = 100 trig1 = 1 trig2 = 1
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ let tend = 9u
 let tclk = 100n
 let latency = 0
 stop when time = 9.5u
-tran 5n 54u
+tran 5n 39u
 meas tran level find v(vdd) at = 1u
 let track = v(out)
 .include inc/hold_count.inc
@@ -28,7 +28,7 @@ let event = 1
 let held_baseline = held
 let event = 2
 .include inc/held_value.inc
-let hold_after = (thold - 47.351u) * 1e6
+let hold_after = (thold - 32.351u) * 1e6
 let gain = (held - held_baseline) * 1e3 / 100
 let signal = (held - held_baseline) * 1e3
 let peak_after = (tpeak - t0) * 1e6

@@ -14,7 +14,7 @@ iq 0 in pwl(0 0 2u 0 2.001u 30u 2.010u 30u 2.011u 0)
 
 .control
 set num_threads=1
-tran 5n 23u
+tran 20n 23u
 meas tran baseline avg v(shaper_out) from=1.5u to=2u
 meas tran vmax max v(shaper_out) from=2u to=12u
 meas tran late find v(shaper_out) at=22.0055u

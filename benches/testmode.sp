@@ -5,16 +5,16 @@
 * A second injection cell, its input held at the CSA input level,
 * measures Cinj from the input current while a 0.1 V ramp on its own
 * test voltage moves the plate. Event 0 tracks 100 fC, event 1 holds
-* the baseline, event 3 an external Cinj times the step and event 6 the
-* test pulse. The external charge and the test each come 45 us after
-* the last charge, so both start from the same recovered CSA output.
+* the baseline, event 2 an external Cinj times the step and event 5 the
+* test pulse. The external charge comes 30 us and the test 45 us after
+* the charge before it, where the CSA output has recovered.
 * The test comes last because the plate's ramp after a test disturbs
 * the input for 28 us, and the sequencer serves no test within 30 us
 * of a normal release.
 
 .include inc/channel_bench.inc
 .include inc/start_slots.inc
-.param q0 = 100 trig1 = 1 trig3 = 1 test6 = 1
+.param q0 = 100 trig1 = 1 trig2 = 1 test5 = 1
 
 * Cinj measurement
 xinjm   inm vtestm injm_on ibn_m vdd 0 injection
@@ -30,7 +30,7 @@ let tend = 9u
 let tclk = 100n
 let latency = 0
 stop when time = 9.5u
-tran 5n 99u
+tran 5n 84u
 meas tran level find v(vdd) at = 1u
 meas tran iramp avg i(vinm) from = 1.2u to = 1.8u
 let cinj = abs(iramp) * 1u / 0.1
@@ -38,7 +38,7 @@ meas tran plate find v(xch.xinj.plate) at = 9u
 meas tran vtest_level find v(vtest) at = 9u
 let step = vtest_level - plate
 let amplitude = cinj * step / 10n
-alter @iq3[pulse] = [ 0 $&amplitude 47.351u 1n 1n 9n 1 ]
+alter @iq2[pulse] = [ 0 $&amplitude 32.351u 1n 1n 9n 1 ]
 let track = v(out)
 .include inc/hold_count.inc
 resume

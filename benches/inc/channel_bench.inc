@@ -5,8 +5,9 @@
 * a whole-channel deck is one transient of events 15 us apart. In
 * event k the start input rises at 2.06 us + 15 us k and is counted on
 * the clock edge 0.29 us later, where the event's external charge
-* arrives. Event 0 has no start (track mode), and the deck sets the
-* hold delay during a stop after it. A deck sets the charge of event
+* arrives. Event 0 most often tracks with no start, and the deck sets
+* the hold delay during a stop after it; a deck with a fixed hold delay
+* can start event 0 itself. A deck sets the charge of event
 * k with qK (fC) and drives trig and test_en, most often through
 * start_slots.inc.
 
