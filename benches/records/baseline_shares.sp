@@ -5,27 +5,25 @@
 * The held output is the sum of vref and the steps after it: the ota_n
 * offset (pz - vref), Iped through Rfb (pz_out - pz), the shaper
 * (shaper_out - pz_out), the follower in track mode (out - shaper_out)
-* and the pedestal of the hold (held - tracked out). Event 1 holds at
-* count 30 with no charge, as in the baseline bench.
+* and the pedestal of the hold (held - tracked out). Event 0 holds at
+* count 30 with no charge, as in the baseline bench, and the steps are
+* read in track mode before it.
 
 .include ../inc/channel_bench.inc
 .include ../inc/start_slots.inc
-.param trig1 = 1
+.param trig0 = 1
+.param hdb1 = 1 hdb2 = 1 hdb3 = 1 hdb4 = 1
 
 .control
 set num_threads=1
-stop when time = 9.5u
-tran 5n 24u
+tran 5n 7.5u
 meas tran level find v(vdd) at = 1u
-let count = 30
-.include ../inc/hold_bits.inc
-resume
 
-meas tran vref_v avg v(xch.xfront.vref) from = 14u to = 16u
-meas tran pz_v avg v(xch.xfront.pz) from = 14u to = 16u
-meas tran pz_out_v avg v(xch.pz_out) from = 14u to = 16u
-meas tran shaper_v avg v(xch.shaper_out) from = 14u to = 16u
-meas tran track_v avg v(out) from = 14u to = 16u
+meas tran vref_v avg v(xch.xfront.vref) from = 1.5u to = 2u
+meas tran pz_v avg v(xch.xfront.pz) from = 1.5u to = 2u
+meas tran pz_out_v avg v(xch.pz_out) from = 1.5u to = 2u
+meas tran shaper_v avg v(xch.shaper_out) from = 1.5u to = 2u
+meas tran track_v avg v(out) from = 1.5u to = 2u
 let event = 1
 .include ../inc/held_value.inc
 
