@@ -149,7 +149,12 @@ The channel's configuration simulates a second extraction of the same GDS,
 which layout/extract.tcl makes with Magic in `make layout`. It keeps every
 capacitance (cthresh 0) and merges parallel units into one device with M,
 so the 512 array units, the 142 shorted array dummies and the other
-repeated units become 307 devices in all instead of 1,069. The benches gave
+repeated units become 307 devices in all instead of 1,069. Each merged
+device is then given mult equal to its M (umbcsa/extraction.py, run by
+the same make rule), because the kit divides its mismatch terms by
+sqrt(l w mult) and draws one value for the whole device. A test
+(tests/test_extraction.py) fails on any merged device of the simulated
+netlist whose mult is missing or differs from its M. The benches gave
 the same figures on both netlists to the printed digits (peaking time,
 csa_loop phase margin and loop gain at tt), and the channel bench ran in
 66 s at tt against about 150 s on the plain extraction and 38 s on the
@@ -198,3 +203,8 @@ was still in its spec check after 20 minutes when it was stopped, on the
 way past the 30 minutes that CI aims at. The merged
 extraction of section 4 brings that down to under twice the schematic.
 
+Merged mismatch. The merged netlist first carried M alone, so each merged
+group drew the mismatch of one unit: the input array 22.6 times too wide,
+the 17 replica units 4.1 times and the fold sinks 5.7 times. The baseline
+sigma and its split were overestimated by it. Every merged device now
+carries mult equal to its M, and the test above guards it.
