@@ -14,9 +14,9 @@ vsupply_in vdd_in 0 {vdd_in}
 iref_n vdd ibn dc 10u
 iref_p ibp 0   dc 10u
 
-* detector: 100 pF and 2 nA of leakage
-cdetector in 0 100p
-ileak     0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage
+cdetector in vdd_in 100p
+ileak     vdd_in in dc 2n
 
 xcsa in fbk out pz vref vdd vdd_in 0 ibn ibp ibp ibn vcasn vcasn csa
 vpz  pz vref 0

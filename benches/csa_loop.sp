@@ -9,7 +9,7 @@
 xfront vdd 0 vdd_in in fbk pz_out shaper_out ibp_sh ibn_inj front
 vprobe in fbk dc 0 ac 0
 iprobe 0 in dc 0 ac 0
-iq 0 in dc 0
+iq vdd_in in dc 0
 .option sparse
 
 .control

@@ -10,7 +10,7 @@ xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 * 10 fC with a 90 ns decay at 2 us; ac 1 makes it the noise input.
 * The gain is taken at 10 fC, where the chain is as linear as the .noise
 * run, and the ammeter reads the charge back.
-iq     0 charge_in dc 0 ac 1 exp(0 0.11111u 2u 0.1n 2.0001u 90n)
+iq     vdd_in charge_in dc 0 ac 1 exp(0 0.11111u 2u 0.1n 2.0001u 90n)
 vcharge charge_in in 0
 .control
 set num_threads=1

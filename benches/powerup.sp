@@ -12,9 +12,9 @@
 vsupply    vdd    0 pwl(0 0 1u 0 101u {vdd})
 vsupply_in vdd_in 0 pwl(0 0 1u 0 101u {vdd_in})
 
-* detector: 100 pF and 2 nA of leakage into the input
-cdetector  in 0 100p
-ileak      0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage into the input
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
 
 xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 

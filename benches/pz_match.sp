@@ -10,7 +10,7 @@
 xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 
 * 300 fC in 10 ns, 1 ns edges, at 2 us
-iq 0 in pwl(0 0 2u 0 2.001u 30u 2.010u 30u 2.011u 0)
+iq vdd_in in pwl(0 0 2u 0 2.001u 30u 2.010u 30u 2.011u 0)
 
 .control
 set num_threads=1

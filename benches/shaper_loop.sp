@@ -20,7 +20,7 @@ xnetwork  pz_out shaper_out plus 0 sallen_key
 cwire_pz     pz         0 50f
 cwire_pz_out pz_out     0 50f
 cwire_shaper shaper_out 0 50f
-iq 0 in dc 0
+iq vdd_in in dc 0
 
 .control
 set num_threads=1

@@ -20,19 +20,19 @@
 vsupply    vdd    0 {vdd}
 vsupply_in vdd_in 0 {vdd_in}
 
-* detector: 100 pF and 2 nA of leakage into the input
-cdetector  in 0 100p
-ileak      0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage into the input
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
 
 * external charge, 10 ns with 1 ns edges, one source an event
-iq0 0 in pulse(0 {q0 * 1e-7} 2.351u 1n 1n 9n 1)
-iq1 0 in pulse(0 {q1 * 1e-7} 17.351u 1n 1n 9n 1)
-iq2 0 in pulse(0 {q2 * 1e-7} 32.351u 1n 1n 9n 1)
-iq3 0 in pulse(0 {q3 * 1e-7} 47.351u 1n 1n 9n 1)
-iq4 0 in pulse(0 {q4 * 1e-7} 62.351u 1n 1n 9n 1)
-iq5 0 in pulse(0 {q5 * 1e-7} 77.351u 1n 1n 9n 1)
-iq6 0 in pulse(0 {q6 * 1e-7} 92.351u 1n 1n 9n 1)
-iq7 0 in pulse(0 {q7 * 1e-7} 107.351u 1n 1n 9n 1)
+iq0 vdd_in in pulse(0 {q0 * 1e-7} 2.351u 1n 1n 9n 1)
+iq1 vdd_in in pulse(0 {q1 * 1e-7} 17.351u 1n 1n 9n 1)
+iq2 vdd_in in pulse(0 {q2 * 1e-7} 32.351u 1n 1n 9n 1)
+iq3 vdd_in in pulse(0 {q3 * 1e-7} 47.351u 1n 1n 9n 1)
+iq4 vdd_in in pulse(0 {q4 * 1e-7} 62.351u 1n 1n 9n 1)
+iq5 vdd_in in pulse(0 {q5 * 1e-7} 77.351u 1n 1n 9n 1)
+iq6 vdd_in in pulse(0 {q6 * 1e-7} 92.351u 1n 1n 9n 1)
+iq7 vdd_in in pulse(0 {q7 * 1e-7} 107.351u 1n 1n 9n 1)
 
 * 10 MHz clock and reset, 2 ns edges through 50 ohm
 vclock  clock_source 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)

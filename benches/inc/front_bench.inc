@@ -13,11 +13,14 @@
 vsupply    vdd    0 {vdd}
 vsupply_in vdd_in 0 {vdd_in}
 
-* detector: cdet, 2 nA of leakage into the input, and a 2qI noise
-* source (25.87 Mohm at a fixed 27 C behind a blocking capacitor)
-cdetector  in 0 {cdet}
-ileak      0 in dc 2n
-rshot      shot 0 25.87meg temp=27
+* detector on vdd_in: cdet, 2 nA of leakage into the input, and a 2qI
+* noise source (25.87 Mohm at a fixed 27 C behind a blocking capacitor).
+* vreturn is a zero-volt source, so that the supply record can cancel
+* the ripple of vdd_in on the far plate and model a return to vss.
+vreturn    detector_return vdd_in 0
+cdetector  in detector_return {cdet}
+ileak      detector_return in dc 2n
+rshot      shot detector_return 25.87meg temp=27
 cblock     in shot 1u
 
 * next stages as the load, in track mode

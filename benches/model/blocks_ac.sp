@@ -7,9 +7,9 @@
 
 .include inc/stages.inc
 
-* detector: 100 pF and 2 nA of leakage
-cdetector  in 0 100p
-ileak      0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
 
 itest 0 pz dc 0 ac 1
 .option sparse

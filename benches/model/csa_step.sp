@@ -9,16 +9,16 @@
 
 .include inc/stages.inc
 
-* detector: 100 pF and 2 nA of leakage
-cdetector  in 0 100p
-ileak      0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
 
 * charges qK (fC) at tK, each in 10 ns with 1 ns edges
-iq1 0 in pulse(0 {q1 * 1e-7} {t1} 1n 1n 9n 1)
-iq2 0 in pulse(0 {q2 * 1e-7} {t2} 1n 1n 9n 1)
-iq3 0 in pulse(0 {q3 * 1e-7} {t3} 1n 1n 9n 1)
-iq4 0 in pulse(0 {q4 * 1e-7} {t4} 1n 1n 9n 1)
-iq5 0 in pulse(0 {q5 * 1e-7} {t5} 1n 1n 9n 1)
+iq1 vdd_in in pulse(0 {q1 * 1e-7} {t1} 1n 1n 9n 1)
+iq2 vdd_in in pulse(0 {q2 * 1e-7} {t2} 1n 1n 9n 1)
+iq3 vdd_in in pulse(0 {q3 * 1e-7} {t3} 1n 1n 9n 1)
+iq4 vdd_in in pulse(0 {q4 * 1e-7} {t4} 1n 1n 9n 1)
+iq5 vdd_in in pulse(0 {q5 * 1e-7} {t5} 1n 1n 9n 1)
 
 .control
 set num_threads=1

@@ -7,9 +7,9 @@
 
 .include inc/stages.inc
 
-cdetector  in 0 100p
-ileak      0 in dc 2n
-iq         0 in dc 0 ac 1
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
+iq         vdd_in in dc 0 ac 1
 
 .option sparse
 

@@ -10,7 +10,7 @@
 xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 
 * 100 fC and 1 pC, 10 ns each with 1 ns edges
-iq 0 in pwl(0 0 2u 0 2.001u 10u 2.010u 10u 2.011u 0
+iq vdd_in in pwl(0 0 2u 0 2.001u 10u 2.010u 10u 2.011u 0
 + 30u 0 30.001u 100u 30.010u 100u 30.011u 0)
 
 .control

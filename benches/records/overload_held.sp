@@ -11,8 +11,8 @@
 .param q0 = 100
 
 * 1 pC and the 100 fC after it, 10 ns each with 1 ns edges
-ioverload 0 in pulse(0 100u 32.351u 1n 1n 9n 1)
-ilate     0 in pulse(0 10u {32.351u + delay_us * 1u} 1n 1n 9n 1)
+ioverload vdd_in in pulse(0 100u 32.351u 1n 1n 9n 1)
+ilate     vdd_in in pulse(0 10u {32.351u + delay_us * 1u} 1n 1n 9n 1)
 
 * start inputs, 9 us long, for the baseline and the late pulse
 vtrig trig_source 0 pwl(0 0

@@ -11,7 +11,7 @@
 .param q0 = 100
 
 * 100 fC of event 3, 10 ns with 1 ns edges
-iphase 0 in pulse(0 10u {47.351u + phase_ns * 1n} 1n 1n 9n 1)
+iphase vdd_in in pulse(0 10u {47.351u + phase_ns * 1n} 1n 1n 9n 1)
 
 * start inputs, 9 us long, for the baseline and event 3
 vtrig trig_source 0 pwl(0 0
