@@ -11,7 +11,7 @@ CONFIG   := signoff/umbcsa.toml
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-RECORDS  := supply leakage overload phases temperature powerup
+RECORDS  := supply leakage overload phases temperature powerup hold_scan trig_delay
 
 .PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records baseline_shares plots clean
 

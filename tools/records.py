@@ -29,6 +29,8 @@ TEMPERATURES = {"tt_minus40": -40, "tt_0": 0, "tt": 27, "tt_55": 55, "tt_85": 85
 LEAKAGES_NA = [0, 1, 2, 3, 4, 5]
 DELAYS_US = [20, 40, 80]
 PHASES_NS = [0, 25, 50, 75]
+SCAN_OFFSETS = range(-4, 5)
+TRIG_DELAYS_US = [0, 0.1, 0.2, 0.3, 0.4, 0.5]
 SWEEP_START_HZ = 10
 FREQUENCIES = [("100hz", "100 Hz"), ("1khz", "1 kHz"), ("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz")]
 
@@ -66,7 +68,7 @@ class Run:
 # ------------------------------------------------------------------
 
 RECORDS = {
-    "supply": [Run("supply", corner) for corner in CORNERS],
+    "supply": [Run("supply_sweep", corner) for corner in CORNERS],
     "leakage": [Run("leakage", corner, "leak_na", leakage) for corner in CORNERS for leakage in LEAKAGES_NA],
     "overload": [Run("overload", corner) for corner in CORNERS]
     + [Run("channel", corner) for corner in CORNERS]
@@ -74,7 +76,29 @@ RECORDS = {
     "phases": [Run("phases", "ff_hot", "phase_ns", phase) for phase in PHASES_NS],
     "temperature": [Run(bench, corner) for corner in TEMPERATURES for bench in ("peaking", "channel", "enc")],
     "powerup": [Run("powerup", corner) for corner in CORNERS],
+    "hold_scan": [Run("channel", corner) for corner in CORNERS],
+    "trig_delay": [Run("trig_delay", "tt", "delay_us", delay) for delay in TRIG_DELAYS_US],
 }
+
+
+def scan_runs(results):
+    """Test-mode runs about the hold count that each corner's channel run found."""
+    runs = []
+    for corner in CORNERS:
+        found = [result for result in results if (result["bench"], result["corner"]) == ("channel", corner)]
+        if len(found) != 1 or found[0]["failure"]:
+            continue
+        try:
+            count = int(found[0]["figures"]["hold_count"])
+        except (KeyError, ValueError):
+            continue
+        runs += [Run("hold_scan", corner, "count", count + offset) for offset in SCAN_OFFSETS
+                 if 0 <= count + offset <= 63]
+    return runs
+
+
+# records whose later runs depend on the figures of their first ones
+FOLLOWING = {"hold_scan": scan_runs}
 
 
 # ------------------------------------------------------------------
@@ -127,14 +151,18 @@ def simulate(record, run):
 
 
 def run_records(names, command, stamp):
-    jobs = [(name, run) for name in names for run in RECORDS[name]]
     for name in names:
         (RUNS / name).mkdir(parents=True, exist_ok=True)
+    runs = {name: [] for name in names}
+    jobs = [(name, run) for name in names for run in RECORDS[name]]
     with concurrent.futures.ThreadPoolExecutor(AT_ONCE) as pool:
-        results = list(pool.map(lambda job: simulate(*job), jobs))
+        for (name, _), result in zip(jobs, pool.map(lambda job: simulate(*job), jobs)):
+            runs[name].append(result)
+        jobs = [(name, run) for name in names if name in FOLLOWING for run in FOLLOWING[name](runs[name])]
+        for (name, _), result in zip(jobs, pool.map(lambda job: simulate(*job), jobs)):
+            runs[name].append(result)
     for name in names:
-        runs = [result for (record, _), result in zip(jobs, results) if record == name]
-        (RUNS / name / "record.json").write_text(json.dumps({"command": command, "stamp": stamp, "runs": runs}, indent=1) + "\n")
+        (RUNS / name / "record.json").write_text(json.dumps({"command": command, "stamp": stamp, "runs": runs[name]}, indent=1) + "\n")
 
 
 # ------------------------------------------------------------------
@@ -159,6 +187,13 @@ class Record:
             if (run["bench"], run["corner"], run["parameter"]) == (bench, corner, parameter) and run["value"] == value:
                 return run
         raise RecordsError(f"build/records/{self.name}/record.json holds no run of {bench} at {corner}")
+
+    def get(self, bench, corner, parameter="", value=0):
+        """The run, or None when the record holds none (a follow-up that was never made)."""
+        try:
+            return self.find(bench, corner, parameter, value)
+        except RecordsError:
+            return None
 
     def number(self, run, figure):
         """The figure as a float, or None after noting why it is not there."""
@@ -229,34 +264,70 @@ def not_run(record):
             f"`make records-{record.name}` writes, is not present, so no figure is given.", ""]
 
 
+SUPPLIES = [("vdd", "vdd"), ("vdd_in", "vdd_in, detector on vdd_in"), ("vss", "vdd_in, detector on vss")]
+
+
 def supply_section(record):
     text = heading(2, "Supply rejection")
-    text += ["A sine of 1 mV was put on vdd, and then on vdd_in, at 10 Hz to 10 MHz, and the",
-             "shaper output was read by ac analysis. The output is referred to the input as the",
-             "charge whose shaped pulse peaks at the same amplitude. The ac magnitude in mV for",
-             "1 mV of supply is divided by the peak of the shaper output per fC, which the same",
-             "run takes from a 100 fC pulse in a transient.", ""]
+    text += ["A sine of 1 mV was put on vdd, and then on vdd_in, at 10 Hz to 10 MHz, and out was",
+             "read by ac analysis with the sample-and-hold in track mode. The output is referred to",
+             "the input as the charge whose pulse peaks at the same amplitude at out. The ac magnitude",
+             "in mV for 1 mV of supply is divided by the peak of out per fC, which the same run takes",
+             "from a 100 fC pulse in a transient. The detector returns to vdd_in as the datasheet",
+             "requires. A return to vss is modelled by an opposite ripple on the bench's zero-volt",
+             "source in series with the detector, which holds its far plate still while vdd_in moves.", ""]
     if not record.present:
         return text + not_run(record)
     text += stamp_text(record)
-    text += ["The peak of the shaper output per fC of each corner is given below.", ""]
-    lines = [[corner, record.cell(record.find("supply", corner), "shaper_gain_mv_fc")] for corner in CORNERS]
-    text += table(["Corner", "Shaper peak (mV/fC)"], lines, [20, 20])
+    runs = {corner: record.find("supply_sweep", corner) for corner in CORNERS}
+
+    text += ["The peak of out per fC and the shift of the output per mV of vdd_in are given below.",
+             "The sample-and-hold tracks, so the shift at DC is also that of the held output.", ""]
+    lines = [[corner, record.cell(run, "gain_mv_fc"), record.cell(run, "held_shift_dc_mv_mv", 3),
+              record.cell(run, "held_shift_100khz_mv_mv", 3)] for corner, run in runs.items()]
+    text += table(["Corner", "Peak of out (mV/fC)", "Shift at DC (mV/mV)", "Shift at 100 kHz (mV/mV)"], lines,
+                  [14, 20, 20, 22])
+
     text += ["The equivalent input charge per mV of supply is given below in fC/mV, with the",
              "largest value of the sweep and its frequency.", ""]
     lines = []
-    for corner in CORNERS:
-        run = record.find("supply", corner)
-        for supply in ("vdd", "vdd_in"):
-            lines.append([corner, supply, *[record.cell(run, f"{supply}_{key}_fc_mv", 3) for key, _ in FREQUENCIES],
-                          record.cell(run, f"{supply}_worst_fc_mv", 3), record.cell(run, f"{supply}_worst_hz", 3, 1e-3)])
-    text += table(["Corner", "Supply", *[label for _, label in FREQUENCIES], "Largest", "At (kHz)"], lines,
-                  [12, 10, 10, 10, 10, 10, 10, 10, 10])
-    edge = [f"{corner} ({supply})" for corner in CORNERS for supply in ("vdd", "vdd_in")
-            if record.number(record.find("supply", corner), f"{supply}_worst_hz") == SWEEP_START_HZ]
+    for corner, run in runs.items():
+        for key, label in SUPPLIES:
+            lines.append([corner, label, *[record.cell(run, f"{key}_{point}_fc_mv", 3) for point, _ in FREQUENCIES],
+                          record.cell(run, f"{key}_worst_fc_mv", 3), record.cell(run, f"{key}_worst_hz", 3, 1e-3)])
+    text += table(["Corner", "Supply and return", *[label for _, label in FREQUENCIES], "Largest", "At (kHz)"], lines,
+                  [10, 18, 9, 9, 9, 9, 9, 9, 9])
+    edge = [f"{corner} ({key})" for corner, run in runs.items() for key, _ in SUPPLIES
+            if record.number(run, f"{key}_worst_hz") == SWEEP_START_HZ]
     if edge:
-        text += [f"The largest value of {', '.join(edge)} lies at 10 Hz, the start of the sweep, so the",
-                 "response may still rise below it.", ""]
+        text += [f"The largest value of {', '.join(edge)} lies at 10 Hz, the start of the sweep. There the",
+                 "output follows vref, which is drawn from vdd_in, and the shift at DC is its limit.", ""]
+
+    text += ["With the detector on vss, about 101 fC per mV is expected by hand from the detector",
+             "and the input's other capacitance. A last sweep of the same run drives a current into",
+             "the input, and the charge that flows into the input per mV of vdd_in is the output's",
+             "supply response over the output per fC of a sine of charge at the same frequency.",
+             "The figures at the frequency of the largest vss-return value are given below.", ""]
+    lines = [[corner, record.cell(run, "vss_worst_hz", 3, 1e-3), record.cell(run, "vss_input_follow", 4),
+              record.cell(run, "flow_vss_fc_mv", 4), record.cell(run, "flow_vdd_in_fc_mv", 3),
+              record.cell(run, "ratio_at_worst", 4), record.cell(run, "vss_worst_fc_mv", 4)]
+             for corner, run in runs.items()]
+    text += table(["Corner", "At (kHz)", "Input ripple (mV/mV)", "Flow, vss return (fC/mV)",
+                   "Flow, vdd_in return (fC/mV)", "Sine gain over pulse gain", "Referred, vss return (fC/mV)"],
+                  lines, [10, 10, 14, 14, 14, 14, 14])
+    values = [record.number(runs["tt"], figure) for figure in
+              ("vss_worst_fc_mv", "flow_vss_fc_mv", "flow_vdd_in_fc_mv", "ratio_at_worst", "vss_worst_hz")]
+    if None not in values:
+        referred, flow, flow_vdd_in, ratio, frequency = values
+        text += [f"At tt the charge that flows into the input is {significant(flow, 4)} fC per mV. It differs from the",
+                 f"{significant(flow_vdd_in, 2)} fC per mV that flows with the detector on vdd_in by the charge of the 100 pF",
+                 "detector on 1 mV, which is the hand figure, and the input's other capacitance and the",
+                 f"CSA's loop gain leave only {significant(flow - 100, 2)} fC per mV beyond 100. The referred figure of",
+                 f"{significant(referred, 4)} fC per mV is {significant(ratio, 3)} times the flow because the referral compares",
+                 f"a sine with a pulse. Near {significant(frequency * 1e-3, 3)} kHz the CR-RC2 chain passes a sine with",
+                 f"{significant(ratio, 3)} times the gain that it gives the peak of a pulse of the same charge (0.385",
+                 "against 2/e^2 = 0.271, a ratio of 1.42, for three equal poles). The rest of the vss-return",
+                 "figure therefore comes from the referral, and no charge beyond the hand figure flows.", ""]
     return text + failure_list(record)
 
 
@@ -378,8 +449,80 @@ def powerup_section(record):
     return text + failure_list(record)
 
 
+def hold_scan_section(record):
+    text = heading(8, "Hold delay scan")
+    text += ["A tester sets hold_dly on each die by running the test mode at each count near the",
+             "peak and keeping the count of the largest held value. The record runs that procedure",
+             "from rest, one run for each count from four below to four above the count that the",
+             "channel bench finds from its tracked 100 fC pulse at the same corner. test_en starts",
+             "the test on the counting edge, where the injection plate steps by 0.5 V (100 fC",
+             "nominal). The held signal is the held output less the tracked output before the test,",
+             "so the pedestal of the hold switch is in every count alike.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+
+    summary, details = [], []
+    for corner in CORNERS:
+        channel = record.find("channel", corner)
+        bench_count = record.number(channel, "hold_count")
+        scans = [run for run in record.runs if (run["bench"], run["corner"]) == ("hold_scan", corner)]
+        scans.sort(key=lambda run: run["value"])
+        signals = [(run["value"], record.number(run, "signal_mv")) for run in scans]
+        complete = bool(signals) and None not in [signal for _, signal in signals]
+        best = max(signals, key=lambda item: item[1]) if complete else None
+        if best is None:
+            found, same = "none", "none"
+        else:
+            found = f"{best[0]:g}"
+            same = "yes" if bench_count is not None and best[0] == bench_count else "no"
+        summary.append([corner, record.cell(channel, "hold_count", 2), record.cell(channel, "peak_after_us", 4),
+                        found, same])
+        for count, signal in signals:
+            below = significant((best[1] - signal) / best[1] * 100, 3) if best and signal is not None else "none"
+            details.append([corner, f"{count:g}", significant(signal, 5) if signal is not None else "failed", below])
+
+    text += ["The count that the scan keeps is given below against the channel bench's count.", ""]
+    text += table(["Corner", "Channel bench count", "Tracked peak after charge (us)", "Scan count", "Same count"],
+                  summary, [12, 18, 22, 14, 14])
+    text += ["The held test signal at each count is given below, with its shortfall from the",
+             "largest of its corner.", ""]
+    text += table(["Corner", "hold_dly", "Held signal (mV)", "Below the largest (%)"], details, [12, 12, 18, 20])
+    return text + failure_list(record)
+
+
+def trig_delay_section(record):
+    text = heading(9, "Trigger delay")
+    text += ["In a self-triggered system trig follows the charge by the delay of the discriminator.",
+             "At tt the whole channel held 100 fC with trig raised 0 to 0.5 us after the charge, one",
+             "run each. The counting edge comes 0.291 us after trig, so each run sets hold_dly to the",
+             "count whose hold meets the peak of its tracked 100 fC pulse for a trig at the charge.",
+             "The held signal is then given in % of the held signal at zero delay.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    runs = [record.find("trig_delay", "tt", "delay_us", delay) for delay in TRIG_DELAYS_US]
+    reference = record.number(runs[0], "held_signal_mv")
+    lines = []
+    for delay, run in zip(TRIG_DELAYS_US, runs):
+        signal = record.number(run, "held_signal_mv")
+        share = significant(signal / reference * 100, 4) if None not in (signal, reference) else "none"
+        lines.append([f"{delay:g}", record.cell(run, "self_count", 2), record.cell(run, "hold_after_charge_us", 4),
+                      record.cell(run, "held_signal_mv", 5), share])
+    text += ["The held signal at each delay is given below.", ""]
+    text += table(["Delay (us)", "hold_dly", "Hold after charge (us)", "Held signal (mV)", "Of zero delay (%)"],
+                  lines, [12, 10, 20, 18, 18])
+    first = runs[0]
+    counts = [record.number(first, name) for name in ("bench_count", "self_count", "peak_after_us")]
+    if None not in counts:
+        text += [f"The tracked peak comes {significant(counts[2], 4)} us after the charge. The channel bench's count is",
+                 f"{counts[0]:g}, and the count for a trig at the charge is {counts[1]:g}.", ""]
+    return text + failure_list(record)
+
+
 SECTIONS = {"supply": supply_section, "leakage": leakage_section, "overload": overload_section,
-            "phases": phases_section, "temperature": temperature_section, "powerup": powerup_section}
+            "phases": phases_section, "temperature": temperature_section, "powerup": powerup_section,
+            "hold_scan": hold_scan_section, "trig_delay": trig_delay_section}
 
 
 def write():
