@@ -472,23 +472,44 @@ def hold_scan_section(record):
         complete = bool(signals) and None not in [signal for _, signal in signals]
         best = max(signals, key=lambda item: item[1]) if complete else None
         if best is None:
-            found, same = "none", "none"
+            found, same, vertex = "none", "none", "none"
         else:
             found = f"{best[0]:g}"
             same = "yes" if bench_count is not None and best[0] == bench_count else "no"
+            vertex = parabola_vertex(signals, best[0])
         summary.append([corner, record.cell(channel, "hold_count", 2), record.cell(channel, "peak_after_us", 4),
-                        found, same])
+                        found, vertex, same])
         for count, signal in signals:
             below = significant((best[1] - signal) / best[1] * 100, 3) if best and signal is not None else "none"
             details.append([corner, f"{count:g}", significant(signal, 5) if signal is not None else "failed", below])
 
     text += ["The count that the scan keeps is given below against the channel bench's count.", ""]
-    text += table(["Corner", "Channel bench count", "Tracked peak after charge (us)", "Scan count", "Same count"],
-                  summary, [12, 18, 22, 14, 14])
-    text += ["The held test signal at each count is given below, with its shortfall from the",
+    text += ["The peak of the scan is the vertex of a parabola through the largest held signal and",
+             "its two neighbours, in clock periods after the counting edge.", ""]
+    text += table(["Corner", "Channel bench count", "Tracked peak after charge (us)", "Scan count", "Scan peak (periods)",
+                   "Same count"], summary, [12, 16, 20, 12, 16, 12])
+    same = [line[0] for line in summary if line[-1] == "yes"]
+    other = [f"{line[0]} ({line[3]} against {line[1]})" for line in summary if line[-1] == "no"]
+    if same:
+        text += [f"The scan lands on the channel bench's count at {', '.join(same)}."]
+    if other:
+        text += [f"It keeps another count at {', '.join(other)}."]
+    text += ["", "The held test signal at each count is given below, with its shortfall from the",
              "largest of its corner.", ""]
     text += table(["Corner", "hold_dly", "Held signal (mV)", "Below the largest (%)"], details, [12, 12, 18, 20])
     return text + failure_list(record)
+
+
+def parabola_vertex(signals, count):
+    """Vertex of the parabola through the signal at count and its neighbours, or "none" at an end of the scan."""
+    values = dict(signals)
+    if count - 1 not in values or count + 1 not in values:
+        return "none"
+    low, middle, high = values[count - 1], values[count], values[count + 1]
+    curvature = low - 2 * middle + high
+    if curvature >= 0:
+        return "none"
+    return significant(count + (low - high) / (2 * curvature), 4)
 
 
 def trig_delay_section(record):

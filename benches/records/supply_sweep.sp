@@ -29,8 +29,10 @@ save v(out) v(in)
 
 * charge gain at the peak of out
 tran 5n 12u
-meas tran baseline avg v(out) from = 1.5u to = 2u
-meas tran vmax max v(out) from = 2u to = 12u
+* The transient starts at rest, so its first point is the baseline. The
+* signoff line holds 30 figures, so no helper value is printed by meas.
+let baseline = v(out)[0]
+let vmax = vecmax(v(out))
 let gain = (vmax - baseline) * 1e3 / 100
 echo gain_mv_fc = $&gain
 
@@ -59,8 +61,6 @@ meas ac vdd_in_100khz_fc_mv find charge at = 100k
 meas ac vdd_in_1mhz_fc_mv find charge at = 1meg
 meas ac vdd_in_worst_fc_mv max charge
 meas ac vdd_in_worst_hz max_at charge
-let shift = mag(v(out))
-meas ac shift_100k find shift at = 100k
 
 * 1 mV on vdd_in, detector returned to vss
 alter @vreturn[acmag] = 1m
@@ -89,14 +89,12 @@ let flow_vdd_in = mag(ac2.response) * 1e3 / sine_gain
 let flow_vss = mag(ac3.response) * 1e3 / sine_gain
 let sine_over_pulse = sine_gain / tran1.gain
 let worst_hz = ac3.worst_hz
-meas ac sine_peak_over_pulse max sine_over_pulse
-meas ac sine_peak_hz max_at sine_over_pulse
 meas ac flow_vss_fc_mv find flow_vss at = $&worst_hz
 meas ac flow_vdd_in_fc_mv find flow_vdd_in at = $&worst_hz
 meas ac ratio_at_worst find sine_over_pulse at = $&worst_hz
 
 let shift_dc = abs(tf1.transfer_function)
-let shift_100khz = ac2.shift_100k / 1m
+let shift_100khz = ac2.vdd_in_100khz_fc_mv * tran1.gain
 echo held_shift_dc_mv_mv = $&shift_dc
 echo held_shift_100khz_mv_mv = $&shift_100khz
 .endc
