@@ -31,6 +31,7 @@ DELAYS_US = [20, 40, 80]
 PHASES_NS = [0, 25, 50, 75]
 SCAN_OFFSETS = range(-4, 5)
 TRIG_DELAYS_US = [0, 0.1, 0.2, 0.3, 0.4, 0.5]
+CLOCK_US = 0.1
 SWEEP_START_HZ = 10
 FREQUENCIES = [("100hz", "100 Hz"), ("1khz", "1 kHz"), ("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz")]
 
@@ -297,11 +298,16 @@ def supply_section(record):
                           record.cell(run, f"{key}_worst_fc_mv", 3), record.cell(run, f"{key}_worst_hz", 3, 1e-3)])
     text += table(["Corner", "Supply and return", *[label for _, label in FREQUENCIES], "Largest", "At (kHz)"], lines,
                   [10, 18, 9, 9, 9, 9, 9, 9, 9])
-    edge = [f"{corner} ({key})" for corner, run in runs.items() for key, _ in SUPPLIES
-            if record.number(run, f"{key}_worst_hz") == SWEEP_START_HZ]
-    if edge:
-        text += [f"The largest value of {', '.join(edge)} lies at 10 Hz, the start of the sweep. There the",
-                 "output follows vref, which is drawn from vdd_in, and the shift at DC is its limit.", ""]
+    edge = {key: [corner for corner, run in runs.items() if record.number(run, f"{key}_worst_hz") == SWEEP_START_HZ]
+            for key, _ in SUPPLIES}
+    if edge["vdd_in"]:
+        text += [f"With the detector on vdd_in the largest value of {', '.join(edge['vdd_in'])} lies at 10 Hz, the start",
+                 "of the sweep, where the output follows vref, which is drawn from vdd_in. Its limit is",
+                 "the shift at DC over the peak of out per fC.", ""]
+    others = [f"{corner} ({key})" for key in ("vdd", "vss") for corner in edge[key]]
+    if others:
+        text += [f"The largest value of {', '.join(others)} lies at 10 Hz, the start of the sweep, so the",
+                 "response may still rise below it.", ""]
 
     text += ["With the detector on vss, about 101 fC per mV is expected by hand from the detector",
              "and the input's other capacitance. A last sweep of the same run drives a current into",
@@ -484,10 +490,11 @@ def hold_scan_section(record):
             details.append([corner, f"{count:g}", significant(signal, 5) if signal is not None else "failed", below])
 
     text += ["The count that the scan keeps is given below against the channel bench's count.", ""]
-    text += ["The peak of the scan is the vertex of a parabola through the largest held signal and",
-             "its two neighbours, in clock periods after the counting edge.", ""]
-    text += table(["Corner", "Channel bench count", "Tracked peak after charge (us)", "Scan count", "Scan peak (periods)",
-                   "Same count"], summary, [12, 16, 20, 12, 16, 12])
+    text += ["The channel bench's charge arrives on the counting edge, so its tracked peak and the",
+             "peak of the scan are both timed from that edge. The peak of the scan is the vertex of",
+             "a parabola through the largest held signal and its two neighbours.", ""]
+    text += table(["Corner", "Channel bench count", "Tracked peak (us)", "Scan count", "Scan peak (us)",
+                   "Same count"], summary, [12, 16, 16, 12, 16, 12])
     same = [line[0] for line in summary if line[-1] == "yes"]
     other = [f"{line[0]} ({line[3]} against {line[1]})" for line in summary if line[-1] == "no"]
     if same:
@@ -501,7 +508,7 @@ def hold_scan_section(record):
 
 
 def parabola_vertex(signals, count):
-    """Vertex of the parabola through the signal at count and its neighbours, or "none" at an end of the scan."""
+    """Vertex of the parabola through the signal at count and its neighbours, in us after the counting edge, or "none" at an end of the scan."""
     values = dict(signals)
     if count - 1 not in values or count + 1 not in values:
         return "none"
@@ -509,7 +516,7 @@ def parabola_vertex(signals, count):
     curvature = low - 2 * middle + high
     if curvature >= 0:
         return "none"
-    return significant(count + (low - high) / (2 * curvature), 4)
+    return significant((count + (low - high) / (2 * curvature)) * CLOCK_US, 4)
 
 
 def trig_delay_section(record):
