@@ -2,9 +2,10 @@
 * ------------------------------------------------------------------
 * powerup.sp  time for the input to settle after the supplies ramp
 * ------------------------------------------------------------------
-* Both supplies ramp from 0 V in 100 us. The CSA output leaves the top
-* rail once the detector has charged through Mf, so the input level is
-* the last node to settle. Gear integration, because the trapezoidal
+* Both supplies ramp from 0 V in 100 us. The detector on vdd_in lifts
+* the input with the ramp, and the CSA output stays at the bottom rail
+* until Mf has pulled the input down to its level, so the input level
+* is the last node to settle. Gear integration, because the trapezoidal
 * rule stops on a replica stack node while the gate bias rises.
 
 .include ../spice/channel.spice

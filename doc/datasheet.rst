@@ -49,8 +49,8 @@ The channel has the ports below.
 Port          Direction  Function
 ============  =========  ==========================================================
 vdd, vss      supply     1.71 to 1.89 V
-vdd_in        supply     source of the input array and of vref, filtered on the board
-in            input      APD anode, DC-coupled, 100 pF and up to 2 nA
+vdd_in        supply     source of the input array and of vref, detector reference
+in            input      APD anode, DC-coupled, 100 pF and up to 2 nA to vdd_in
 vtest         input      test step amplitude, 0 to 1.5 V (100 fC at 0.5 V)
 out           output     held pulse height into 2 pF
 clk           input      10 MHz
@@ -114,6 +114,17 @@ A charge that arrives anywhere within the 100 ns of its counting clock
 period is held within 0.08 % of the same value at ff_hot, where the pulse
 is fastest (clock-phase record, section 8.4).
 
+On a tester, hold_dly is set for each die by running the test mode at each
+count near the peak and keeping the count of the largest held signal. That
+scan keeps the table's count at tt and one count less at ss_cold and
+ff_hot, where the tracked peak lies just past the middle of a clock period,
+and the count that it keeps holds within 0.06 % of the table's (hold delay
+scan, section 8.8). In a self-triggered system trig follows the charge, and
+the counting edge comes 0.29 us after trig, so the count that meets the
+peak is three less than in the table. A discriminator delay then moves the
+hold past the peak, and 0.5 us of delay costs 3.7 % of the signal at tt
+(trigger delay record, section 8.9).
+
 3.2 Test mode
 -------------
 
@@ -146,10 +157,11 @@ rst_n rises. From power-up with every input unknown, inj and hold are never
 unknown once reset has been asserted (reset test, section 9).
 
 After a 100 us supply ramp the bias cell starts within 10 us. The channel
-input settles within 1 % 0.44 ms after the end of the ramp at tt, 0.63 ms
-at ss_cold and 0.17 ms at ff_hot, and the shaper output within 1 mV after
-0.83 ms, 1.02 ms and 0.62 ms (power-up record, section 8.6). Until then the
-CSA output sits at the top while the 100 pF detector charges through Mf.
+input settles within 1 % 0.94 ms after the end of the ramp at tt, 1.27 ms
+at ss_cold and 0.70 ms at ff_hot, and the shaper output within 1 mV after
+1.33 ms, 1.67 ms and 1.07 ms (power-up record, section 8.6). The detector,
+returned to vdd_in, lifts the input with the ramp, and until Mf has pulled
+the input down to its level the CSA output sits at the bottom rail.
 
 4 Electrical characteristics
 ============================
@@ -208,7 +220,15 @@ CSA loop gain at 10 Hz (dB)                    at least 74       81.4     81.4  
 Second of two 100 fC pulses 15 us apart (%)    at most 1         0.43     0.52     0.39
 ota_n least Vds - Vdsat (mV)                   at least 50       222      211      230
 ota_p least Vds - Vdsat (mV)                   at least 50       334      282      302
+Input charge per mV of vdd_in, detector on     at most 3         1.57     1.76     1.48
+vdd_in, 1 kHz to 1 MHz (fC/mV)
+Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.109    0.133    0.092
+(fC/mV)
 =============================================  ================  =======  =======  =======
+
+The two supply rows were added after that run, and their figures come from
+the supply bench (`signoff sim signoff/umbcsa.toml supply` of 2026-12-22 on
+commit 5237420, section 8.1).
 
 The pole-zero residual 20 us after 300 fC is at most 0.43 % of the peak over
 30 mismatch samples at tt (limit 1 %).
@@ -284,30 +304,43 @@ The transistors' INL is at most 0.17 % of full scale.
 ==========================
 
 The records below were run outside CI by `make records` (doc/records.rst,
-on commit d09a428 of 2026-12-22), `make model_records` and `make
-baseline_shares`. Each section names its run, and every run of them ended
+on commit 4d5d93a of 2026-12-22, the supply record on commit 2d3312b),
+`make model_records` and `make baseline_shares`. Each section names its run, and every run of them ended
 normally.
 
 8.1 Supply rejection
 --------------------
 
-One millivolt on a supply appears at the shaper output like the charge
-given below (supply record, `make records` of 2026-12-22). vdd_in sets the
-level of the input, so its ripple drives the detector capacitance and the
-input array directly and reads as about 145 fC per mV in the shaper's band.
-vdd_in must therefore be filtered on the board to about 1.6 uV rms between
-10 kHz and 1 MHz, so that its share stays below the channel's own ENC.
+The input sits one source-gate voltage of the input array below vdd_in and
+follows it. vdd_in is therefore the detector's reference pin: the APD bias
+filter and the leakage path must return to vdd_in, as every bench models
+them. The detector's far plate then moves with the input, and 1 mV on vdd_in
+reads as the input charge given below (supply bench, worst over 1 kHz to
+1 MHz). Returned to vss, the same detector reads vdd_in as about 145 fC per
+mV near 90 kHz (supply record, section 2 of the records).
 
-=========  ======  =============  =============  ==============
-Corner     Supply  10 kHz (fC)    100 kHz (fC)   Largest (fC)
-=========  ======  =============  =============  ==============
-tt         vdd     0.033          0.114          0.114
-tt         vdd_in  29.9           143            145
-ss_cold    vdd     0.036          0.132          0.139
-ss_cold    vdd_in  35.8           134            145
-ff_hot     vdd     0.060          0.098          0.120
-ff_hot     vdd_in  24.2           143            144
-=========  ======  =============  =============  ==============
+=========  ===============  ===============  ===============  ===============
+Corner     vdd_in, on       vdd_in, on vss   vdd              Held-output
+           vdd_in (fC/mV)   (fC/mV)          (fC/mV)          shift at DC
+                                                              (mV/mV)
+=========  ===============  ===============  ===============  ===============
+tt         1.57             145              0.109            0.962
+ss_cold    1.76             145              0.133            0.965
+ff_hot     1.48             144              0.092            0.960
+=========  ===============  ===============  ===============  ===============
+
+With the detector on vdd_in the largest share comes from vref, which is
+drawn from vdd_in and is the reference of the pole-zero stage. The held
+output follows vdd_in by 0.96 mV per mV at DC and by 0.56 to 1.00 mV per mV
+at 100 kHz, and this shift does not decay, so a slow drift of vdd_in moves
+the held baseline. A sine of charge and a pulse are compared in these
+figures: the ac output per mV is divided by the peak of out per fC of a
+100 fC pulse. The vss-return figure is the charge that flows into the input
+(100.7 fC per mV at tt, the 100 pF detector on 1 mV) times 1.44, the gain of
+the CR-RC2 chain for a sine near its centre frequency over its gain for the
+peak of a pulse. The figures on vdd_in and vdd come from
+`signoff sim signoff/umbcsa.toml supply` of 2026-12-22 on commit 5237420,
+and the vss return from the supply record.
 
 8.2 Detector leakage
 --------------------
@@ -320,7 +353,7 @@ record, `make records` of 2026-12-22).
 ------------
 
 After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
-after 62.6 us at tt, 60.9 us at ss_cold and 61.1 us at ff_hot. A 100 fC
+after 61.4 us at tt, 59.6 us at ss_cold and 60.3 us at ff_hot. A 100 fC
 pulse held 20 us after the overload reads up to 2.2 % high, 40 us after it
 up to 1.9 % low and 80 us after it within 0.51 % (overload record, `make
 records` of 2026-12-22).
@@ -351,10 +384,11 @@ Temperature  Peaking time      Conversion gain     ENC
 8.6 Power-up
 ------------
 
-After a 100 us supply ramp the channel input settles within 1 % 0.44 ms
-after the ramp at tt, 0.63 ms at ss_cold and 0.17 ms at ff_hot, and the
-shaper output within 1 mV after 0.83 ms, 1.02 ms and 0.62 ms (power-up
-record, `make records` of 2026-12-22).
+After a 100 us supply ramp the channel input settles within 1 % 0.94 ms
+after the ramp at tt, 1.27 ms at ss_cold and 0.70 ms at ff_hot, and the
+shaper output within 1 mV after 1.33 ms, 1.67 ms and 1.07 ms (power-up
+record, `make records` of 2026-12-22). With the detector returned to vss
+these were 0.44, 0.63 and 0.17 ms and 0.83, 1.02 and 0.62 ms.
 
 8.7 Baseline mismatch
 ---------------------
@@ -376,6 +410,54 @@ Follower in track mode (out - shaper_out)  3.77        30
 Pedestal of the hold                       0.01        0
 Held baseline                              6.47        100
 =========================================  ==========  =========
+
+8.8 Hold delay scan
+-------------------
+
+The test mode was run from rest at each hold_dly from four below to four
+above the channel bench's count, one run each, and the count of the
+largest held test signal was kept (hold delay scan record, `make
+records-hold_scan` of 2026-12-22 on commit 4d5d93a). The table below gives
+the result, with the peak of the scan from a parabola through the largest
+signal and its neighbours, timed from the counting edge.
+
+=========  =============  ============  ==========  ============  =============
+Corner     Bench count    Tracked peak  Scan count  Scan peak     Loss at bench
+                                                                  count
+=========  =============  ============  ==========  ============  =============
+tt         30             2.976 us      30          2.964 us      0
+ss_cold    37             3.656 us      36          3.646 us      0.008 %
+ff_hot     24             2.352 us      23          2.339 us      0.053 %
+=========  =============  ============  ==========  ============  =============
+
+The held test signal peaks 10 to 13 ns earlier than the channel bench's
+tracked output at every corner, so the scan keeps one count less wherever
+the tracked peak lies just past the middle of a clock period. Either count
+holds the signal within 0.06 % of the other.
+
+8.9 Trigger delay
+-----------------
+
+At tt the whole channel held 100 fC with trig raised 0 to 0.5 us after the
+charge, with hold_dly set to 27, the count that meets the tracked peak for
+a trig at the charge (trigger delay record, `make records-trig_delay` of
+2026-12-22 on commit 4d5d93a). The held signal is given below in % of its
+value at zero delay.
+
+==========  =================  ================  ==================
+Delay (us)  Hold after charge  Held signal (mV)  Of zero delay (%)
+==========  =================  ================  ==================
+0           2.993 us           60.827            100.0
+0.1         3.093 us           60.692            99.78
+0.2         3.193 us           60.389            99.28
+0.3         3.293 us           59.930            98.53
+0.4         3.393 us           59.329            97.54
+0.5         3.493 us           58.600            96.34
+==========  =================  ================  ==================
+
+A system whose discriminator delay is known can subtract it from hold_dly
+in whole clock periods, and what remains is the walk of the delay about
+its mean.
 
 9 Sequencer
 ===========

@@ -82,9 +82,9 @@ and the budgets.
      - 1 mV on the input-array supply is 100 fC at the input.
      - moderate
      - The input array and the vref replica have their own pin, vdd_in.
-     - The supply record at the three corners (doc/records.rst): about
-       0.1 fC per mV on vdd and 145 fC per mV on vdd_in in the shaper's
-       band, so vdd_in needs its board filter (datasheet, section 8.1).
+     - Rows vdd_in_rejection and vdd_rejection at every corner, with the
+       detector returned to vdd_in, and the supply record at the three
+       corners with both returns (doc/records.rst).
    * - 9
      - A start taken as a level loses one-clock starts and short strobes.
      - moderate

@@ -63,12 +63,19 @@ corner named. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
 | Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.43 | | | met (tt) |
 | ota_n least Vds - Vdsat | at least 50 mV | 222 | 211 | 230 | met |
 | ota_p least Vds - Vdsat | at least 50 mV | 334 | 282 | 302 | met |
+| Input charge per mV of vdd_in, detector on vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.57 | 1.76 | 1.48 | met (own run) |
+| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.109 | 0.133 | 0.092 | met (own run) |
 | Model against transistors, held 100 fC | at most 3 % | 0.42 | 0.01 | 0.61 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
 | Sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | 76.3 | | | met (one run) |
 | Sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 | | | met (one run) |
+
+The two supply rows were added after that run, and their figures come from
+`signoff sim signoff/umbcsa.toml supply --corner tt` (and ss_cold, ff_hot)
+of 2026-12-22 on commit 5237420. Every bench models the detector returned
+to vdd_in, which is the channel's detector reference pin.
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
 DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The rows
@@ -97,8 +104,8 @@ tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
-of supply rejection, leakage, overload, clock phase, temperature and
-power-up in [doc/records.rst](doc/records.rst), and the whole description
+of supply rejection, leakage, overload, clock phase, temperature, power-up,
+the hold delay scan and the trigger delay in [doc/records.rst](doc/records.rst), and the whole description
 in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
