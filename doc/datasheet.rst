@@ -304,7 +304,8 @@ The transistors' INL is at most 0.17 % of full scale.
 ==========================
 
 The records below were run outside CI by `make records` (doc/records.rst,
-on commit 4d5d93a of 2026-12-22, the supply record on commit 2d3312b),
+on commit 4d5d93a of 2026-12-22, the supply record on commit 2d3312b and
+the hold delay scan and trigger delay on commit c0c6de6),
 `make model_records` and `make baseline_shares`. Each section names its run, and every run of them ended
 normally.
 
@@ -417,7 +418,7 @@ Held baseline                              6.47        100
 The test mode was run from rest at each hold_dly from four below to four
 above the channel bench's count, one run each, and the count of the
 largest held test signal was kept (hold delay scan record, `make
-records-hold_scan` of 2026-12-22 on commit 4d5d93a). The table below gives
+records-hold_scan` of 2026-12-22 on commit c0c6de6). The table below gives
 the result, with the peak of the scan from a parabola through the largest
 signal and its neighbours, timed from the counting edge.
 
@@ -441,7 +442,7 @@ holds the signal within 0.06 % of the other.
 At tt the whole channel held 100 fC with trig raised 0 to 0.5 us after the
 charge, with hold_dly set to 27, the count that meets the tracked peak for
 a trig at the charge (trigger delay record, `make records-trig_delay` of
-2026-12-22 on commit 4d5d93a). The held signal is given below in % of its
+2026-12-22 on commit c0c6de6). The held signal is given below in % of its
 value at zero delay.
 
 ==========  =================  ================  ==================

@@ -105,8 +105,9 @@ tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
 of supply rejection, leakage, overload, clock phase, temperature, power-up,
-the hold delay scan and the trigger delay in [doc/records.rst](doc/records.rst), and the whole description
-in the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+the hold delay scan and the trigger delay in
+[doc/records.rst](doc/records.rst), and the whole description in the
+datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Tools
 
@@ -151,7 +152,10 @@ The records run outside CI, and each writes its own document:
 | Target | Writes | Run time on 8 cores |
 |---|---|---|
 | `make crossings` | doc/crossings.rst | about 15 minutes |
-| `make records` | doc/records.rst | about 40 minutes (2 runs at once) |
+| `make records` | doc/records.rst | about 54 minutes (2 runs at once) |
+| `make records-supply` | supply rejection, both detector returns, in doc/records.rst | about 1 minute |
+| `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
+| `make records-trig_delay` | held signal against the trigger delay, in doc/records.rst | about 5.5 minutes |
 | `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | about 6 minutes |
 | `make baseline_shares` | doc/baseline_shares.rst | about 3 minutes |
 | `make plots` | doc/img/pulse.png, doc/img/linearity.png (after a signoff run and model_records) | about 1 minute |
