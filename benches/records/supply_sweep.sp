@@ -21,8 +21,8 @@ iq vdd_in in dc 0 ac 0 pwl(0 0 2u 0 2.001u 10u 2.010u 10u 2.011u 0)
 .control
 set num_threads=1
 
-* output shift at DC, the small-signal gain from vdd_in; it runs first,
-* because tf keeps no data once the save below is in force
+* output shift at DC, the small-signal gain from vdd_in. tf runs first,
+* because it keeps no data once the save below is in force.
 tf v(out) vsupply_in
 
 save v(out) v(in)
