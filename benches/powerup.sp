@@ -2,9 +2,10 @@
 * ------------------------------------------------------------------
 * powerup.sp  time for the input to settle after the supplies ramp
 * ------------------------------------------------------------------
-* Both supplies ramp from 0 V in 100 us. The CSA output leaves the top
-* rail once the detector has charged through Mf, so the input level is
-* the last node to settle. Gear integration, because the trapezoidal
+* Both supplies ramp from 0 V in 100 us. The detector on vdd_in lifts
+* the input with the ramp, and the CSA output stays at the bottom rail
+* until Mf has pulled the input down to its level, so the input level
+* is the last node to settle. Gear integration, because the trapezoidal
 * rule stops on a replica stack node while the gate bias rises.
 
 .include ../spice/channel.spice
@@ -12,9 +13,9 @@
 vsupply    vdd    0 pwl(0 0 1u 0 101u {vdd})
 vsupply_in vdd_in 0 pwl(0 0 1u 0 101u {vdd_in})
 
-* detector: 100 pF and 2 nA of leakage into the input
-cdetector  in 0 100p
-ileak      0 in dc 2n
+* detector on vdd_in: 100 pF and 2 nA of leakage into the input
+cdetector  in vdd_in 100p
+ileak      vdd_in in dc 2n
 
 xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 
