@@ -26,11 +26,12 @@ C {lab_pin.sym} 20 -350 0 1 {name=l6 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 -380 0 0 {name=l7 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -380 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {2 x 12 um stack for gm/Id 5.7 and 216 um2 per unit} 90 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -650 0 0 {name=R1 W=1.41 L=143.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 500 -650 0 0 {name=R1 W=4 L=1140 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -680 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -620 0 1 {name=l10 sig_type=std_logic lab=kside}
 C {lab_pin.sym} 480 -650 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {sets iped to 1.42 uA, 1.41 um wide for 0.14 % sigma} 560 -670 0 0 0.2 0.2 {}
+T {n+ diffusion, whose +1.4e-3/K and +-9 % corners hold the currents far steadier than res_high_po.
+W 4 um keeps the edge tolerance small.} 560 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=MP2A L=12 W=9 nf=1 mult=32 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 1 {name=l12 sig_type=std_logic lab=kside}
 C {lab_pin.sym} 520 -470 0 1 {name=l13 sig_type=std_logic lab=p2_mid}
@@ -42,26 +43,26 @@ C {lab_pin.sym} 520 -410 0 1 {name=l16 sig_type=std_logic lab=p2_mid}
 C {lab_pin.sym} 520 -350 0 1 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 480 -380 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 -380 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN4A L=12 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN4A L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l20 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 130 0 1 {name=l21 sig_type=std_logic lab=n4_mid}
 C {lab_pin.sym} -20 100 0 0 {name=l22 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 100 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {1:1 with MN3, 2 x 12 um stack for gm/Id 5.8} 90 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN4B L=12 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1:1 with MN3, 4 x 12 um stack, W/L and gm/Id as before with four times the area for less flicker} 90 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN4B L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l24 sig_type=std_logic lab=n4_mid}
-C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=n4_m2}
 C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 220 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN3A L=12 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN3A L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l28 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 130 0 1 {name=l29 sig_type=std_logic lab=n3_mid}
 C {lab_pin.sym} 480 100 0 0 {name=l30 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 100 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {core nmos diode of 240 um2} 590 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 0 {name=MN3B L=12 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {core nmos diode of 960 um2. Its flicker reaches pz through iped, where no high-pass follows.} 590 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 220 0 0 {name=MN3B L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 190 0 1 {name=l32 sig_type=std_logic lab=n3_mid}
-C {lab_pin.sym} 520 250 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 250 0 1 {name=l33 sig_type=std_logic lab=n3_m2}
 C {lab_pin.sym} 480 220 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MS L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -103,13 +104,13 @@ C {lab_pin.sym} 1520 -410 0 1 {name=l52 sig_type=std_logic lab=iped_mid}
 C {lab_pin.sym} 1520 -350 0 1 {name=l53 sig_type=std_logic lab=iped_m2}
 C {lab_pin.sym} 1480 -380 0 0 {name=l54 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1520 -380 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MCSAA L=12 W=9 nf=1 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MCSAA L=12 W=9.54 nf=1 mult=7 ad=2.767 as=2.767 pd=19.66 ps=19.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -530 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -470 0 1 {name=l57 sig_type=std_logic lab=ibn_csa_mid}
 C {lab_pin.sym} 1980 -500 0 0 {name=l58 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2020 -500 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {ibn_csa 10 uA from 7 units of 9.0 um} 2090 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -380 0 0 {name=MCSAB L=12 W=9 nf=1 mult=7 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -380 0 0 {name=MCSAB L=12 W=9.54 nf=1 mult=7 ad=2.767 as=2.767 pd=19.66 ps=19.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -410 0 1 {name=l60 sig_type=std_logic lab=ibn_csa_mid}
 C {lab_pin.sym} 2020 -350 0 1 {name=l61 sig_type=std_logic lab=ibn_csa}
 C {lab_pin.sym} 1980 -380 0 0 {name=l62 sig_type=std_logic lab=pbias}
@@ -215,3 +216,35 @@ C {lab_pin.sym} 640 790 0 1 {name=l113b sig_type=std_logic lab=vss}
 C {capa.sym} 800 760 0 0 {name=CW5C m=1 value=10f}
 C {lab_pin.sym} 800 730 0 1 {name=l112c sig_type=std_logic lab=iped_m3}
 C {lab_pin.sym} 800 790 0 1 {name=l113c sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MN4C L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l200d sig_type=std_logic lab=n4_m2}
+C {lab_pin.sym} 20 370 0 1 {name=l200s sig_type=std_logic lab=n4_m3}
+C {lab_pin.sym} -20 340 0 0 {name=l200g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 340 0 1 {name=l200b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MN4D L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l201d sig_type=std_logic lab=n4_m3}
+C {lab_pin.sym} 20 490 0 1 {name=l201s sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 460 0 0 {name=l201g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 460 0 1 {name=l201b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 340 0 0 {name=MN3C L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 310 0 1 {name=l202d sig_type=std_logic lab=n3_m2}
+C {lab_pin.sym} 520 370 0 1 {name=l202s sig_type=std_logic lab=n3_m3}
+C {lab_pin.sym} 480 340 0 0 {name=l202g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 520 340 0 1 {name=l202b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 460 0 0 {name=MN3D L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 430 0 1 {name=l203d sig_type=std_logic lab=n3_m3}
+C {lab_pin.sym} 520 490 0 1 {name=l203s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 460 0 0 {name=l203g sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 520 460 0 1 {name=l203b sig_type=std_logic lab=vss}
+C {capa.sym} 2080 620 0 0 {name=CW14 m=1 value=10f}
+C {lab_pin.sym} 2080 590 0 1 {name=l210 sig_type=std_logic lab=n3_m2}
+C {lab_pin.sym} 2080 650 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {capa.sym} 2240 620 0 0 {name=CW15 m=1 value=10f}
+C {lab_pin.sym} 2240 590 0 1 {name=l212 sig_type=std_logic lab=n3_m3}
+C {lab_pin.sym} 2240 650 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 620 0 0 {name=CW16 m=1 value=10f}
+C {lab_pin.sym} 2400 590 0 1 {name=l214 sig_type=std_logic lab=n4_m2}
+C {lab_pin.sym} 2400 650 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {capa.sym} 2560 620 0 0 {name=CW17 m=1 value=10f}
+C {lab_pin.sym} 2560 590 0 1 {name=l216 sig_type=std_logic lab=n4_m3}
+C {lab_pin.sym} 2560 650 0 1 {name=l217 sig_type=std_logic lab=vss}
