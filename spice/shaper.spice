@@ -14,16 +14,19 @@ xnetwork in out b vss sallen_key
 * and the amplifier.
 
 .subckt sallen_key in out b vss
-* R1 252 kohm and R2 83.9 kohm from the Rfb unit, so R1 = 3 R2 and both track Rfb
-* L 83.37 um gives 83.9 kohm with the head resistance of the model
-XR1A    in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1B    r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1C    r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR2     a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+* R1 126 kohm and R2 42 kohm, each a pair of Rfb units in parallel, so R1 = 3 R2 and
+* both track Rfb. Half the impedance of single units takes about 30 % off their noise.
+XR1A1   in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1A2   in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1B1   r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1B2   r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1C1   r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR1C2   r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR2A    a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+XR2B    a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
 
-* C1 9.77 pF (16 units) and C2 7.32 pF (12 units) of the Cf unit, so C1 R1 = 4 C2 R2 = 2 Rfb Cfb
-* The impedance is about a quarter of that of a design with C2 = 2 pF, which halves the
-* resistor noise at the output.
+* C1 17.7 pF (29 units) and C2 13.4 pF (22 units) of the Cf unit. C1 R1 and 4 C2 R2 sit
+* 9 % and 8 % below 2 Rfb Cfb, which pays for the delay of ota_p at its 0.6 MHz crossover.
 XC1_1   a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC1_2   a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC1_3   a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
@@ -40,6 +43,19 @@ XC1_13  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC1_14  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC1_15  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC1_16  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_17  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_18  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_19  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_20  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_21  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_22  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_23  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_24  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_25  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_26  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_27  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_28  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC1_29  a     out         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_1   b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_2   b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_3   b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
@@ -52,5 +68,15 @@ XC2_9   b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_10  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_11  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XC2_12  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_13  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_14  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_15  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_16  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_17  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_18  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_19  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_20  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_21  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
+XC2_22  b     vss         sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 
 .ends sallen_key
