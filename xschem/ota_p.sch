@@ -6,12 +6,12 @@ S {}
 E {}
 T {ota_p  PMOS-input two-stage Miller OTA} -200 -160 0 0 0.4 0.4 {}
 T {reference, tail 2x and source 4x take 35 uA from ibp 5 uA} 40 -80 0 0 0.2 0.2 {}
-T {CB 2.44 pF bypasses the mirror gate, so reference noise stays out of the output} -260 60 0 0 0.2 0.2 {}
+T {CB 2.44 pF bypasses the reference diode ahead of the RF filter} -260 60 0 0 0.2 0.2 {}
 T {lvt input pair for headroom at the shaper level.
 Its body is on vdd, which keeps it saturated down to a 0.3 V input.} 140 140 0 0 0.2 0.2 {}
-T {Cc 7.84 pF sets about 1.3 MHz in the Sallen-Key loop.
-Rz 10.9 kohm moves the zero into the left half-plane.} 480 240 0 0 0.2 0.2 {}
-T {CL 3.66 pF lowers the wideband noise of the output node, which goes as kT/C} 700 300 0 0 0.2 0.2 {}
+T {Cc 15.7 pF sets about 0.5 MHz in the Sallen-Key loop, which narrows the band of the first stage's white noise.
+Rz of about 3 kohm, because its own noise reaches the output above the crossover.} 480 240 0 0 0.2 0.2 {}
+T {CL 18.3 pF lowers the wideband noise of the output node, which goes as kT/C} 700 300 0 0 0.2 0.2 {}
 T {load and second stage of matched nfet_01v8_lvt 4/6 units for low gm, low flicker and low systematic offset.
 lvt, because an nfet_01v8 load put d1 near 0.86 V and left the pair 0.1 V across at a 0.47 V input (ff, 1.71 V, 85 C).} 140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
