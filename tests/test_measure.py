@@ -267,3 +267,19 @@ def test_variance_shares_fail_on_bad_input(terms, total):
     with pytest.raises(measure.MeasureError):
         measure.variance_shares(terms, total)
 
+
+
+def test_noise_by_resistor_sums_body_head_and_array_units():
+    text = """onoise_total_r.xa.xrb[0].rbody = 3.0e-06
+onoise_total_r.xa.xrb[0].rhead = 4.0e-06
+onoise_total_r.xa.xrb[1].rbody = 0.0e+00
+onoise_total_r.xa.xrb[1].rbody_thermal = 9.0e-06
+onoise_total_r.xa.xr1.r0 = 2.0e-06
+"""
+    resistors = measure.noise_by_resistor(text)
+    assert resistors == pytest.approx({"xa.xrb[]": 5.0e-06, "xa.xr1": 2.0e-06})
+
+
+def test_noise_by_resistor_fails_on_a_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_by_resistor("onoise_total_r.xa.xr1.rbody = nan\n")

@@ -113,6 +113,21 @@ def noise_by_device(text):
     return {device: math.sqrt(total) for device, total in power.items()}
 
 
+def noise_by_resistor(text):
+    """{resistor: rms output noise} of the resistors in ngspice's integrated contributions.
+
+    The body and head of one kit resistor are summed in power, and so are the
+    units of an instance array. An empty dict means the log lists none.
+    """
+    power = {}
+    for name, value in re.findall(r"(?m)^onoise_total_r\.(\S+)\.(?:rbody|rhead|r0)\s*=\s*(\S+)", text):
+        if not re.fullmatch(NUMBER, value):
+            raise MeasureError(f"the contribution of {name} is printed as {value!r}")
+        device = re.sub(r"\[\d+\]", "[]", name)
+        power[device] = power.get(device, 0.0) + float(value) ** 2
+    return {device: math.sqrt(total) for device, total in power.items()}
+
+
 def enc_electrons(noise_v, peak_v, charge_c):
     """Equivalent noise charge from the rms output noise and the peak for a known charge."""
     noise_v, peak_v, charge_c = (_finite(name, value) for name, value in

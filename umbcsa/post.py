@@ -27,6 +27,9 @@ def enc(text):
     devices = measure.noise_by_device(text)
     for device, noise in sorted(devices.items(), key=lambda item: -item[1])[:12]:
         print(f"MOS share {device:40s} {noise * scale:8.0f} e-")
+    resistors = measure.noise_by_resistor(text)
+    for device, noise in sorted(resistors.items(), key=lambda item: -item[1])[:6]:
+        print(f"RES share {device:40s} {noise * scale:8.0f} e-")
     return {"enc_e": measure.enc_electrons(values["noise_v"], values["peak_v"], values["charge_c"])}
 
 
