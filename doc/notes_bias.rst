@@ -10,13 +10,24 @@ Bias and injection cells, design notes
 
 The bias cell is a beta multiplier with its ratio K = 8 on the PMOS side.
 The diode MP1 is four units of the iped leg, and MP2 is 32 units with its
-source on vdd through R1 (res_high_po, 1.41 um by 143.5 um). The NMOS
-mirror MN3 and MN4 closes the loop 1:1. Every PMOS unit is a series stack
-of two pfet_01v8 of W 9 um and L 12 um, and every NMOS unit a stack of two
-nfet_01v8 of W 10 um and L 12 um. A single device of the modelled length
-(at most 20 um) cannot give both 200 um2 of gate area and a gm/Id of 6 or
-less at 1.42 uA, so the units are stacked. Each unit of the iped chain
-then holds 216 um2 at a gm/Id of 5.7.
+source on vdd through R1. The NMOS mirror MN3 and MN4 closes the loop 1:1.
+Every PMOS unit is a series stack of two pfet_01v8 of W 9 um and L 12 um.
+A single device of the modelled length (at most 20 um) cannot give both
+200 um2 of gate area and a gm/Id of 6 or less at 1.42 uA, so the units are
+stacked. Each unit of the iped chain then holds 216 um2 at a gm/Id of 5.7.
+MN3 and MN4 are each a stack of four nfet_01v8 of W 20 um and L 12 um,
+which has the W/L and gm/Id of the earlier two-device stack of W 10 um and
+four times its gate area (section 4).
+
+R1 is an n+ diffusion resistor (res_generic_nd, W 4 um, L 1140 um, about
+33 kohm at 27 C). The current of the core goes roughly as 1/R^1.6, and
+the resistor's process corner was the largest term of its spread. The
+corners of res_high_po move it by 15 %, those of res_generic_nd by 8 %.
+The diffusion also has a temperature coefficient of +1.42e-3/K against
++0.51e-3/K, which offsets part of the mobility's fall with temperature.
+The width of 4 um keeps the edge tolerance of the corners small. Note that
+the kit gives res_generic_nd no mismatch term, so the Monte Carlo runs
+leave out R1, whose sigma was 0.14 % as res_high_po.
 
 The resistor sits on the PMOS side because the long pfet_01v8 has a
 threshold near 1.06 V, so the PMOS gate node rests only 0.42 V above vss.
@@ -40,28 +51,29 @@ tt the start-up path then draws 8.5 nA through MSU, and MS carries 73 fA.
 1.3 Currents
 ------------
 
-The currents below come from an operating point of the cell at tt and
-1.80 V, with an nfet_01v8 diode on each sourced pin, a pfet_01v8 diode on
-each sunk pin and iped held at 1.3 V. This was a plain ngspice run outside
-the project.
+The currents below were read in the channel at rest (front end with its
+detector and loads) by the bias_op bench, `signoff sim signoff/umbcsa.toml
+bias_op --corner tt,ss_cold,ff_hot` on the committed tree of 2026-12-22.
+The first figure of each pair is the core with R1 as res_high_po (1.41 um
+by 143.5 um) and MCSA of W 9 um, the second the present cell.
 
-============  ==========  =========  =========  =========
-Output        Direction   -40 C      27 C       85 C
-============  ==========  =========  =========  =========
-ibn_csa       sourced     8.10 uA    10.00 uA   11.29 uA
-ibp_csa       sunk        8.11 uA    10.00 uA   11.29 uA
-ibn_otan      sourced     4.06 uA    5.00 uA    5.64 uA
-ibp_otap      sunk        4.05 uA    5.00 uA    5.65 uA
-ibp_sh        sunk        4.05 uA    5.00 uA    5.65 uA
-ibn_inj       sourced     0.82 uA    1.00 uA    1.13 uA
-iped          sourced     1.148 uA   1.419 uA   1.601 uA
-core          internal    9.34 uA    11.52 uA   12.99 uA
-============  ==========  =========  =========  =========
+============  ==========  =================  =================  =================
+Output        Direction   ss_cold            tt                 ff_hot
+============  ==========  =================  =================  =================
+ibn_csa       sourced     6.58 / 8.03 uA     9.97 / 10.24 uA    14.53 / 12.49 uA
+ibp_csa       sunk        6.61 / 7.77 uA     10.00 / 10.00 uA   14.60 / 12.30 uA
+ibn_otan      sourced     3.31 / 3.82 uA     5.01 / 4.86 uA     7.30 / 5.93 uA
+ibp_otap      sunk        3.30 / 3.88 uA     4.99 / 4.99 uA     7.29 / 6.14 uA
+iped          sourced     0.459 / 0.530 uA   0.697 / 0.677 uA   1.017 / 0.825 uA
+============  ==========  =================  =================  =================
 
-Iped rises by 13 % from 27 C to 85 C. The startup bench reads iped at
-0.934 uA at ss_cold and 2.071 uA at ff_hot, where the passives are at
-their corners too. The cell draws 48.9 uA from vdd at tt, of which
-37.4 uA are the delivered outputs.
+From tt to ff_hot the outputs now rise by 22 % instead of 46 %, and from
+tt to ss_cold they fall by 22 % instead of 34 %. What is left is mostly
+the mobility's fall with temperature, which no kit resistor offsets in
+full (that would take about +2.5e-3/K). MCSA is 6 % wider than the rest
+of the outputs (W 9.54 um), so the input array takes the current that the
+steadier core saves at ff_hot, and the channel draws 1.181 mW there
+(section 1.5 gives the levels).
 
 Thirty samples were planned for the iped mismatch at tt_mm (ngspice
 mc_source, operating point). ngspice stopped with a memory error after
@@ -86,6 +98,26 @@ reach at the fast and hot corner. The sunk outputs need at least 0.44 V
 on their pins at tt for the same 1 %, so the PMOS diode in each block must
 keep its pin above that level. A long pfet_01v8 diode with a gate-source
 voltage of 1.38 V would not.
+
+1.5 Levels
+----------
+
+The PZ baseline is vref minus iped Rfb, and the shaper follows it. vref
+rises with temperature and at the fast corner, and the difference must
+stay within the input range of ota_p (0.3 V to 1.1 V). The levels
+below come from the bias_op run of section 1.3, before and after.
+
+============  =================  =================  =================
+Level         ss_cold            tt                 ff_hot
+============  =================  =================  =================
+vref          0.666 / 0.657 V    0.894 / 0.893 V    1.097 / 1.106 V
+iped Rfb      0.241 / 0.280 V    0.345 / 0.335 V    0.462 / 0.374 V
+shaper_out    0.425 / 0.377 V    0.549 / 0.558 V    0.635 / 0.733 V
+============  =================  =================  =================
+
+iped Rfb now follows vref less than before, because iped no longer rises
+with the low resistor corner that also lowers Rfb. The baseline spans
+0.38 V to 0.73 V, with 77 mV above the floor of ota_p at ss_cold.
 
 2 Injection cell
 ================
@@ -183,6 +215,20 @@ In the bench, an ideal switch that released the clamps stalled the time
 step, so the clamps are kit transistors. With trapezoidal
 integration, the ammeter current of the source-held iped node alternated
 by 0.4 uA from one step to the next, so the bench uses Gear integration.
+
+Flicker of the core through iped. The first enc runs of the channel gave
+the core's NMOS mirror (MN3 and MN4) 251 e- and 243 e- at tt. Quieting the
+gate of each output in turn (scratch runs with a 1 uF filter) showed that
+this noise reaches the output through iped, which feeds pz where no
+high-pass follows, so noise from 10 Hz upwards is counted. A gate filter
+on the iped stack (0.94 Mohm, 8 pF, 21 kHz) therefore did not help and
+added its own noise, and a corner low enough would break the 50 us start-up
+limit. The core NMOS stacks got four times the gate area at the same W/L,
+which took them to 125 e- and 122 e-, and the filter was removed.
+
+Degenerating iped was sized by hand and not built. A source resistor
+halves the noise of the iped stack only with a drop of about 0.5 V, and
+the pz node leaves the stack 0.79 V below vdd at ff_hot.
 
 4 Plate return at ff_hot
 ========================

@@ -10,45 +10,44 @@ pz. Its non-inverting input sits on vref. The shaper is a unity-gain
 Sallen-Key low-pass with ota_p as the follower (R1 from in to a, R2 from a to
 b, C1 from a to out, C2 from b to vss).
 
-Every resistor outside the OTAs is one res_high_po unit (W 0.35 um,
-L 83.37 um, 83.9 kohm with the head resistance of the model). Every capacitor
-outside the OTAs is the Cf unit of the csa cell (cap_mim_m3_1,
+Every resistor outside the OTAs is made of one res_high_po unit (W 0.35 um,
+L 83.37 um, 83.9 kohm with the head resistance of the model), and every
+capacitor outside the OTAs of the Cf unit of the csa cell (cap_mim_m3_1,
 W = L = 17.32 um, 0.61 pF in the model). All ratios are therefore ratios of
 unit counts, and the three time constants track each other. The elements are
 listed in this table.
 
-======== ======= ========== ===========================================
-Element  Units   Value      Role
-======== ======= ========== ===========================================
-Rfb      6 R     503 kohm   tau0 = Rfb Cfb = 1.23 us
-Cfb      4 C     2.44 pF    PZ gain Cpz/Cfb = 6/4
-R1       3 R     252 kohm   R1 = 3 R2
-R2       1 R     83.9 kohm
-C1       16 C    9.77 pF    C1 R1 = 2 tau0
-C2       12 C    7.32 pF    4 C2 R2 = 2 tau0
-======== ======= ========== ===========================================
+======== ============= ========== ===========================================
+Element  Units         Value      Role
+======== ============= ========== ===========================================
+Rfb      6 R in series 503 kohm   tau0 = Rfb Cfb = 1.23 us
+Cfb      4 C           2.44 pF    PZ gain Cpz/Cfb = 6/4
+R1       3 pairs of R  126 kohm   R1 = 3 R2
+R2       1 pair of R   42.0 kohm
+C1       29 C          17.7 pF    C1 R1 = 0.91 x 2 tau0
+C2       22 C          13.4 pF    4 C2 R2 = 0.92 x 2 tau0
+======== ============= ========== ===========================================
 
-The unit was first 92.1 kohm (L 91.61 um), for tau0 = 1.35 us. It is now
-83.9 kohm, because the loops add to the peaking time a part that does not
-scale with R C (0.66 us at ss_cold, 0.35 us at ff_hot), and the shorter unit
-centres the peak between those corners. The
-stages were sized for vref = 1.25 V and Iped = 1.42 uA (a PZ baseline of
-0.465 V). In the channel vref sits near 0.9 V at tt and Iped is 0.71 uA,
-which puts the baseline near 0.5 V. Over the corners and crossings of
-section 8, vref moves from 0.65 V (ss_cold_lowrc) to 1.13 V (ff_hot_highrc)
-and the pzo baseline from 0.33 V to 0.71 V. The shaper
-impedance is about a quarter of that of a design with C2 = 2 pF, which halves
-the noise of R1 and R2 at the output (section 5). If the Cf unit of the csa
-cell changes, Cfb, C1 and C2 must follow it.
+Each pair is two units in parallel, which halves the shaper impedance and
+takes about 30 % off the noise of R1 and R2 at the output. C1 R1 and
+4 C2 R2 sit 9 % and 8 % below 2 tau0, because the slower ota_p of section
+1.2 adds about 0.2 us to the peaking time that does not scale with R C.
+The unit of 83.9 kohm (first 92.1 kohm) centres the peak between ss_cold
+and ff_hot in the same way. If the Cf unit of the csa cell changes, Cfb, C1
+and C2 must follow it.
+
+The PZ baseline is vref minus iped Rfb. In the channel it rests at 0.38 V,
+0.56 V and 0.73 V at ss_cold, tt and ff_hot (Bias and injection cells,
+design notes, section 1.5), inside the 0.3 V to 1.1 V input range of ota_p.
 
 1.1 ota_n
 ---------
 
 ota_n is a PMOS-input two-stage Miller OTA. vref is a pfet_01v8 source-gate
 voltage below vdd, so a pfet_01v8_lvt pair on vref leaves its tail between
-0.27 V and 0.40 V at every corner and crossing of section 8. An NMOS pair
-follows vref down instead, which left the tail of the first design near
-50 mV at ss and -40 C (section 7). The body of the pair is on vdd. The load
+0.27 V and 0.40 V at every corner and crossing of the crossings run on the
+earlier channel. An NMOS pair follows vref down instead, which left the
+tail of the first design near 50 mV at ss and -40 C (section 5). The body of the pair is on vdd. The load
 and the second stage are nfet_01v8_lvt units. The ibn pin still holds an
 nfet_01v8 diode, and M9 mirrors half of its current into the PMOS reference
 M10, which biases the tail and the second-stage source. The devices are
@@ -85,28 +84,41 @@ gain.
 ---------
 
 ota_p is a PMOS-input two-stage Miller OTA. The input pair is pfet_01v8_lvt
-with its body on vdd. A body tied to the tail raised the headroom at the top
-of the range but left the pair at 0.12 V drain-source at a 0.45 V input, where
-the loop gain fell from 71 dB to 56 dB. The load and the second stage are long
-nfet_01v8_lvt units for low gm and flicker noise. Their low threshold keeps
-d1 near 0.7 V, so the pair stays saturated at the lowest shaper input
-(section 7). The capacitor CL on the output sets the wideband noise of the
-output node (section 5), and CB filters the noise of the reference diode and
-of the bias line.
+with its body on vdd. The load and the second stage are long nfet_01v8_lvt
+units for low gm and flicker noise. Their low threshold keeps d1 near 0.7 V,
+so the pair stays saturated at the lowest shaper input (section 5).
+
+The reference diode M1 feeds the tail M2 and the second-stage source M8
+through RF (ten res_high_po units of L 100 um, 0.94 Mohm) and a pfet_01v8
+gate capacitor MCF of 3000 um2 (about 25 pF) to vdd. This filter has its
+corner near 7 kHz, where the loop still holds the output, and it keeps the
+noise of M1 and of the bias sink off M8. At higher frequencies the current
+noise of M8 reaches the output without loop gain. The resistor's own noise
+at the gates falls as 1/(R C^2) in the shaper's band, so the capacitor is
+large.
+
+Above the crossover the output node is held only by M7, so M7 and M8 give
+it about kT/CL of wideband noise, which CL of 18.3 pF lowers. Cc of 15.7 pF
+puts the crossover of the Sallen-Key loop near 0.5 MHz, which narrows the
+band of the first stage's white noise. RZ is short (about 3 kohm), because
+its own noise also reaches the output above the crossover. The phase margin
+stays above 70 degrees with the right-half-plane zero that RZ leaves.
 
 ===== ================= ========= ======== =====================================
 Name  Device            W / L um  mult     Purpose
 ===== ================= ========= ======== =====================================
 M1    pfet_01v8         4 / 2     1        ibp reference diode
+RF    res_high_po       0.35/100  10       0.94 Mohm bias filter
+MCF   pfet_01v8         50 / 20   3        25 pF gate capacitor of the filter
 M2    pfet_01v8         4 / 2     2        tail, 10 uA
 M3 M4 pfet_01v8_lvt     40 / 1    1        input pair
 M5 M6 nfet_01v8_lvt     4 / 6     1        mirror load
 M7    nfet_01v8_lvt     4 / 6     4        second stage, 20 uA
 M8    pfet_01v8         4 / 2     4        second-stage source
-RZ    res_high_po       0.35 / 10          10.9 kohm zero resistor
-CC    cap_mim_m3_1      22 / 22   MF 8     7.84 pF Miller capacitor
-CL    cap_mim_m3_1      17.32     MF 6     3.66 pF output capacitor
-CB    cap_mim_m3_1      17.32     MF 4     2.44 pF bypass from ibp to vdd
+RZ    res_high_po       0.35 / 2           about 3 kohm zero resistor
+CC    cap_mim_m3_1      22 / 22   MF 16    15.7 pF Miller capacitor
+CL    cap_mim_m3_1      17.32     MF 30    18.3 pF output capacitor
+CB    cap_mim_m3_1      17.32     MF 4     2.44 pF bypass of the diode
 ===== ================= ========= ======== =====================================
 
 2 Ports
@@ -125,44 +137,11 @@ ibp    5 uA sunk from ota_p     0.52 V, 0.34 V, 0.69 V
 The bias cell must sink the ibp current with its drain at 0.34 V at ss and
 -40 C.
 
-3 Figures at tt
-===============
+3 Figures on the present design
+===============================
 
-The figures of sections 3 to 6 were taken on the first design of the OTAs
-(nfet_01v8 input pair in ota_n, nfet_01v8 load in ota_p) and were not rerun
-after the changes of section 7. Section 8 gives the project's benches on the
-present design.
-
-The figures below come from ngspice runs of the schematic netlists at tt,
-1.80 V and 27 C, with mismatch off unless stated. These testbenches are not
-part of the project's benches; the project's pz_loop, shaper_loop and
-peaking benches run the stages in the channel. The
-open-loop runs close the loop at DC through 1 MH and load ota_n with 1.5 pF
-and ota_p with 2.5 pF. The swing is the output range over which the DC gain
-into 562 kohm (ota_n) or 1 Mohm (ota_p) stays within 20 dB of its peak.
-
-=============================== ================ ================
-Figure                          ota_n            ota_p
-=============================== ================ ================
-Supply current with reference   35.6 uA          34.9 uA
-Open-loop DC gain               79.6 dB          75.9 dB
-Unity-gain frequency            13.2 MHz         1.47 MHz
-Follower offset, mismatch off   -0.04 mV         0.07 mV
-Offset sigma, tt_mm, 20 draws   1.29 mV          2.13 mV
-Follower input range            0.90 to 1.65 V   0.30 to 1.20 V
-Output swing                    0.14 to 1.58 V   0.26 to 1.56 V
-=============================== ================ ================
-
-The follower input range is where the offset stays below 1 mV. The sweeps ran
-from 0.90 V to 1.70 V and from 0.20 V to 1.20 V, so 0.90 V and 1.20 V are ends
-of the sweep and not limits. The mismatch figures come from one run of 20
-draws at a fixed seed (rndseed 17), with both OTAs as followers at 1.25 V and
-0.55 V.
-
-4 Loop stability
-================
-
-The loop gain is measured by the double injection of Tian. A 0 V source is
+The loop gain is measured by the pz_loop and shaper_loop benches in the
+channel's front end. It uses the double injection of Tian. A 0 V source is
 placed between the OTA output and the rest of its loop, with its positive node
 on the OTA side, and the AC current is injected into the OTA output. With Vv,
 Iv from the voltage run and Vi, Ii from the current run (the node voltage on
@@ -172,98 +151,55 @@ margin is 180 degrees plus its phase at unit magnitude. On a loop of two ideal
 poles (1000 at DC, 159 Hz and 100 kHz) this gave 42.9 degrees at 108 kHz,
 which is the analytic value.
 
-The PZ loop is loaded by Rfb and Cfb, by the six Cpz units to a 1.25 V source
-that stands in for the CSA output, by 3.33 Mohm for the six Mz stacks, by
-Iped, and by the shaper with ota_p. The shaper loop is cut at the ota_p
-output, ahead of C1, the inverting input and the sample-and-hold. The
-sample-and-hold is stood in for by 30 fF at the shaper output and 2 pF behind
-a switch resistance. The results are listed below.
+The figures below come from `signoff sim signoff/umbcsa.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2` for the benches pz_loop, shaper_loop, peaking,
+ota_margin, enc and bias_op, on the committed tree of 2026-12-22 (csa from
+its extracted layout, every other block from its schematic).
 
-=========================== ========== ========= =========== ==========
-Loop and load               T at 10 Hz Crossover Phase       Gain
-                                                 margin      margin
-=========================== ========== ========= =========== ==========
-PZ, 3 kohm switch           76.9 dB    5.37 MHz  62.3 deg    16.2 dB
-Shaper, 3 kohm switch       72.2 dB    1.28 MHz  88.2 deg    31.3 dB
-Shaper, 100 ohm switch      72.2 dB    1.29 MHz  88.0 deg    29.8 dB
-Shaper, switch open         72.2 dB    1.34 MHz  93.7 deg    26.8 dB
-=========================== ========== ========= =========== ==========
+=================================== ========== ========== ==========
+Figure                              ss_cold    tt         ff_hot
+=================================== ========== ========== ==========
+PZ loop phase margin (deg)          79.3       71.4       63.3
+PZ loop crossover (MHz)             6.62       7.15       7.82
+Shaper loop phase margin (deg)      77.9       74.8       71.8
+Shaper loop crossover (kHz)         416        471        548
+Shaper loop gain at 10 Hz (dB)      73.9       74.6       74.6
+Peaking time (us)                   3.62       3.04       2.47
+ota_n least Vds - Vdsat (mV)        208        226        245
+ota_p least Vds - Vdsat (mV)        223        343        405
+ota_p bias current, ibp (uA)        3.88       4.99       6.14
+ota_n bias current, ibn (uA)        3.82       4.86       5.93
+ENC at shaper_out (e-)              1082       1174       1245
+=================================== ========== ========== ==========
 
-5 Step response and noise
-=========================
+4 Noise
+=======
 
-A charge of 600 fC (100 fC at the CSA input) was pulled out of pz in 10 ns on
-the loop testbench of section 4, with the 3 kohm switch and 2 pF.
+The enc bench prints the largest device shares of the .noise run. The
+ota_p shares at tt are listed below, from the enc run of the tree before
+this design (`signoff sim signoff/umbcsa.toml enc --corner tt`, ENC
+1448 e-) and from the run of section 3 (ENC 1174 e-).
 
-=============================================== ===================
-Figure                                          Value
-=============================================== ===================
-pzo baseline                                    0.465 V
-pzo step (Q/Cfb = 246 mV)                       242.5 mV
-pzo decay, fit from 1.5 us to 5 us              1.33 us
-Shaper peak                                     66.0 mV
-Shaper peak over pzo step (CR-RC2: 0.271)       0.272
-Peak time after the charge                      2.98 us
-Residual 15 us after the charge                 0.16 %
-Gain, 0 to 300 fC at the CSA input              0.657 mV/fC
-INL of the shaper peak, 7 charges               0.13 % of full scale
-=============================================== ===================
+============ ============ ============
+Device       Before       Now
+============ ============ ============
+M7           318 e-       166 e-
+M6           240 e-       181 e-
+M8           231 e-       below 146 e-
+M5           226 e-       172 e-
+M3, M4       210 e-       162 e-
+M1           191 e-       below 146 e-
+RZ           260 e-       about 80 e-
+============ ============ ============
 
-The decay is 1.33 us rather than the 1.35 us that an ideal amplifier gives in
-the same testbench. The difference is the finite loop gain of ota_n, which is
-38 dB at 100 kHz in the loop run.
+The first stage (M3 to M6) is now the largest part of ota_p. Its white
+noise passes with a gain near one up to the crossover. A Miller capacitor
+of twice the present value with twice the tail current cut these shares
+only by a tenth at ff_hot, and the longer peak raised the CSA's share by
+more (section 5).
 
-The noise was taken by .noise at the shaper output from 0.1 Hz to 100 MHz
-(Sparse solver) and divided by the peak gain of the step run. The charge at pz
-divided by 6 is given as the charge at the CSA input. The 3.33 Mohm stand-in,
-Iped and vref are noiseless, so the table holds the PZ stage and the shaper
-alone.
-
-======================== =========== ==============
-Source                   Output      CSA input
-======================== =========== ==============
-ota_p                    75.8 uV     717 e-
-R1 and R2                33.4 uV     315 e-
-Rfb                      25.2 uV     238 e-
-ota_n                    20.6 uV     194 e-
-Total                    89.0 uV     841 e-
-======================== =========== ==============
-
-The total is 5050 e-at pz. The allocation of 150 e-to the PZ stage, shaper and
-sample-and-hold (umbcsa architecture, section 4) is not met. Rfb (238 e-)
-belongs to the parallel allocation, and the rest is 807 e-. Half of the output
-noise power lies above 1 MHz (62.6 uV of the 89.0 uV lie below 1 MHz), and
-almost all of that is ota_p. There the follower noise is set by the
-capacitance of its output node and not by its input pair. With the signal at
-0.66 mV/fC, kT/C of the 2 pF hold capacitor alone is 45 uV, or 430 e-at the
-input, so the allocation cannot be met at this signal level and hold
-capacitance. With the switch open the total is 927 e-.
-
-6 Corners
-=========
-
-The testbench of section 4 was run once at two corners without any tuning,
-with nominal passives. The CSA output stand-in was 40 mV below vref and Iped
-was set for a baseline near 0.5 V to 0.6 V.
-
-=============================== ======================== ========================
-Figure                          ss, 1.71 V, -40 C        ff, 1.89 V, 85 C
-=============================== ======================== ========================
-vref, CSA output, Iped          1.13 V, 1.09 V, 1.12 uA  1.54 V, 1.50 V, 1.67 uA
-pzo baseline                    0.554 V                  0.560 V
-PZ phase margin                 66.2 deg                 60.7 deg
-Shaper phase margin             91.5 deg                 87.6 deg
-pzo decay                       1.25 us                  1.42 us
-Peak time after the charge      2.78 us                  3.20 us
-Noise at the CSA input          744 e-                   922 e-
-=============================== ======================== ========================
-
-With nominal passives the unit resistor is 89.5 kohm at -40 C and 95.2 kohm at
-85 C, so R C falls when cold and rises when hot. The passive corners were not
-run.
-
-7 Problems met
-==============
+5 Design failures met
+=====================
 
 The following failures were met while sizing, each with its cause and fix.
 
@@ -274,12 +210,17 @@ The following failures were met while sizing, each with its cause and fix.
 - With the body of the ota_p pair on its tail, the pair had 0.12 V across it
   at a 0.45 V input and the loop gain fell by 15 dB. The body is on vdd.
 - The first shaper (C2 1.8 pF, R2 375 kohm) with a 1 pF Miller capacitor in
-  ota_p gave about 2150 e-at the CSA input. The flicker noise of a short
-  mirror load and the wideband noise of the output node dominated. The shaper
-  impedance was cut by four, the ota_p load and second stage were made long,
-  Cc was raised to 7.8 pF and CL 3.66 pF was added, for 841 e-.
+  ota_p gave about 2150 e- at the CSA input in a stage testbench. The flicker
+  noise of a short mirror load and the wideband noise of the output node
+  dominated. The shaper impedance was cut by four, the ota_p load and second
+  stage were made long, Cc was raised to 7.8 pF and CL 3.66 pF was added,
+  for 841 e- in the same testbench.
 - The noise of the ibp diode reached the output through the second-stage
-  source (65 uV). CB 2.44 pF on the bias line brought it to 23 uV.
+  source (65 uV in the stage testbench). CB 2.44 pF on the bias line brought
+  it to 23 uV, but in the channel the diode (191 e-) and the bias sink that
+  feeds it (208 e-) were still among the largest shares at tt, because the
+  diode's 1/gm of about 20 kohm with 2.44 pF leaves a corner near 3 MHz. The
+  RF filter with 25 pF of gate now holds them below 100 e-.
 - The first ota_n had an nfet_01v8 input pair on vref. At ss and -40 C vref
   falls to 0.65 V, and the pair needed about 0.6 V of gate-source voltage,
   which left the tail at 33 mV to 50 mV and up to 76 mV short of its Vdsat
@@ -299,55 +240,20 @@ The following failures were met while sizing, each with its cause and fix.
   margin. In the sizing trials a wider nfet_01v8 load (6/6) reached 107 mV
   but raised the ENC at tt by about 1 %, while the lvt units lowered it.
 
-8 Corners and crossings
-=======================
+- The figures first given in this note (DC gain, unity-gain frequency,
+  offset, swing, loop and noise tables) were taken in stage testbenches on
+  the first design and were never rerun after the changes above. They are
+  replaced by section 3.
+- Doubling Cc alone (7.84 pF to 15.7 pF) lowered the ENC at tt from 1288 e-
+  to 1259 e-, but moved the peaking time at ss_cold from 3.51 us to
+  3.79 us, over the 3.75 us limit. C1 and C2 were shortened by 9 % and 8 %,
+  which brought it back to 3.62 us.
+- Halving the second stage of ota_p (M7 and M8 of two units) to save
+  10 uA for the input array took the shaper loop to 49 degrees at ff_hot
+  and raised the ENC there from 1319 e- to 1355 e-. The second stage stays
+  at 20 uA.
+- Doubling the tail (M2 of four units, M5 and M6 of two) with Cc of 31 pF
+  raised the ENC at ff_hot from 1319 e- to 1332 e-. The first-stage shares
+  fell by less than a tenth, while the slower loop lengthened the peak and
+  the CSA's shares rose. The tail stays at 10 uA.
 
-The ota_margin bench places the front end as the loop benches do, takes the
-operating point and prints the least Vds - Vdsat over the transistors of each
-OTA (magnitudes for PMOS). The table below gives it with the phase margins of
-the pz_loop and shaper_loop benches. The figures come from one run of
-signoff sim with the three benches at the three corners of the specification
-and the eight crossings, on the schematic netlists.
-
-=============== ========== ============= ============ ============
-Corner          PZ loop    Shaper loop   ota_n        ota_p
-                margin     margin        least        least
-                (deg)      (deg)         Vds - Vdsat  Vds - Vdsat
-                                         (mV)         (mV)
-=============== ========== ============= ============ ============
-tt              67.5       93.0          221          301
-ss_cold         75.4       96.5          211          259
-ff_hot          61.2       89.1          229          264
-tt_cold         70.4       95.8          258          312
-tt_hot          66.1       90.6          191          295
-ss_cold_nom     70.0       94.7          203          212
-ff_hot_low      61.0       89.3          228          145
-ss_cold_lowrc   63.9       92.1          182          157
-ff_cold_lowrc   64.4       94.9          303          343
-ff_hot_highrc   72.2       94.1          255          395
-ss_hot_highrc   70.8       91.7          148          268
-=============== ========== ============= ============ ============
-
-With the first design the ota_n margin was -41 mV at ss_cold, -58 mV at
-ss_cold_nom and -76 mV at ss_cold_lowrc, and the ota_p margin was -15 mV at
-ff_hot_low. The PZ phase margin was 55.1 degrees at ff_hot.
-
-The enc, peaking and channel benches were run on the present design at the
-three corners of the specification. Their figures are listed here.
-
-=============================== ========== ========== ==========
-Figure                          tt         ss_cold    ff_hot
-=============================== ========== ========== ==========
-ENC at 100 pF and 2 nA          1400 e-    1338 e-    1414 e-
-Peaking time                    3.18 us    3.90 us    2.52 us
-Gain, 100 fC held (mV/fC)       0.628      0.562      0.628
-Supply current of ota_n         35.0 uA    22.6 uA    51.6 uA
-Supply current of ota_p         34.8 uA    23.0 uA    50.9 uA
-=============================== ========== ========== ==========
-
-The supply currents include the 5 uA reference of each OTA and follow the
-bias cell, which delivers less than 5 uA at ss_cold and more at ff_hot. They
-were read from the device currents at the operating point of the ota_margin
-bench. The ENC of the first design was 1438 e-, 1386 e- and 1452 e- in the
-last signoff run. The peaking time at ss_cold is unchanged, because it is set
-by R C.
