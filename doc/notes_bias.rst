@@ -221,9 +221,10 @@ the core's NMOS mirror (MN3 and MN4) 251 e- and 243 e- at tt. Quieting the
 gate of each output in turn (scratch runs with a 1 uF filter) showed that
 this noise reaches the output through iped, which feeds pz where no
 high-pass follows, so noise from 10 Hz upwards is counted. A gate filter
-on the iped stack (0.94 Mohm, 8 pF, 21 kHz) therefore did not help and
-added its own noise, and a corner low enough would break the 50 us start-up
-limit. The core NMOS stacks got four times the gate area at the same W/L,
+on the iped stack and the ota_n source (0.94 Mohm, 8 pF, 21 kHz) therefore
+did not help and added its own noise. It also slowed the start-up past its
+limit (startup bench 57 us, 63 us and 50 us at tt, ss_cold and ff_hot,
+against at most 50 us), so no corner low enough to help is possible. The core NMOS stacks got four times the gate area at the same W/L,
 which took them to 125 e- and 122 e-, and the filter was removed.
 
 Degenerating iped was sized by hand and not built. A source resistor
