@@ -106,3 +106,26 @@ netlists.
   every OTA device stays saturated at every corner and crossing.
 - The injection plate sink is a stack of three units, so the plate returns
   from 0.5 V in 28 us at ff_hot and from 1.5 V in 151 us at ss_cold.
+
+6 Noise and power after the specification
+=========================================
+
+The work on the noise at the held output (umbcsa architecture, section
+11.1) set an aim of 1300 e- for the shaper's ENC at every corner and held
+the power to 1.2 mW at every corner, which the project's row power_max
+checks. The figures below come from `signoff sim signoff/umbcsa.toml BENCH
+--corner tt,ss_cold,ff_hot -j 2` on the committed tree of 2026-12-22.
+
+- The bias core takes R1 as an n+ diffusion resistor and has NMOS mirror
+  stacks of four times the gate area. From tt to ff_hot its outputs rise by
+  22 % instead of 46 %, and the power is 0.681 mW, 0.919 mW and 1.181 mW
+  at ss_cold, tt and ff_hot (1.386 mW at ff_hot before).
+- ota_p filters its bias line (0.94 Mohm, 25 pF of gate), and its Miller
+  and output capacitors are 15.7 pF and 18.3 pF. R1 and R2 of the shaper
+  are pairs of units, and C1 and C2 are 29 and 22 units.
+- The CSA's sink, cascode and load gate filters have twice the resistance
+  and more capacitance, and the bias cell sources ibn 6 % above its other
+  outputs.
+- The ENC at shaper_out is 1082 e-, 1174 e- and 1246 e- at ss_cold, tt and
+  ff_hot (1380 e-, 1448 e- and 1468 e- before). The peaking time is
+  3.62 us, 3.04 us and 2.47 us.
