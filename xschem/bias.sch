@@ -109,7 +109,7 @@ C {lab_pin.sym} 2020 -530 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -470 0 1 {name=l57 sig_type=std_logic lab=ibn_csa_mid}
 C {lab_pin.sym} 1980 -500 0 0 {name=l58 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2020 -500 0 1 {name=l59 sig_type=std_logic lab=vdd}
-T {ibn_csa 10 uA from 7 units of 9.0 um} 2090 -520 0 0 0.2 0.2 {}
+T {ibn_csa 10.2 uA from 7 units of 9.54 um, 6 % above the other outputs, so the input array takes what the steadier core saves at ff_hot} 2090 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -380 0 0 {name=MCSAB L=12 W=9.54 nf=1 mult=7 ad=2.767 as=2.767 pd=19.66 ps=19.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -410 0 1 {name=l60 sig_type=std_logic lab=ibn_csa_mid}
 C {lab_pin.sym} 2020 -350 0 1 {name=l61 sig_type=std_logic lab=ibn_csa}
