@@ -76,36 +76,38 @@ The front is fitted to the pz charge against time, whose residual is below
 0.6 % of the charge at the three corners. The pole-zero stage is fitted from
 100 Hz to 1 MHz and the shaper from 100 Hz to 500 kHz. Their largest
 residuals in that band lie near its top, where the Sallen-Key feedthrough
-sets in (8 % at ss_cold). Within the pulse's own band, 100 Hz to 200 kHz,
-both fits lie within 1.7 %.
+sets in (section 3 gives the shaper's). Before the noise work both fits lay
+within 1.7 % from 100 Hz to 200 kHz, and that band was not read again.
 
 3 Accuracy
 ==========
 
-The table below compares the model with the transistors in `make
-model_records` of 2026-12-22 on commit 975edee (doc/model.rst), with the
-csa core from its extracted layout.
+The table below compares the model with the transistors in the model
+bench, `signoff sim signoff/umbcsa.toml model --corner tt,ss_cold,ff_hot
+-j 2` on the committed tree of 2026-12-22, with the csa core from its
+extracted layout. The ENC and INL of the transistors come from the enc and
+inl benches of the same tree.
 
 ===================================  =======  =======  =======
 Figure                               tt       ss_cold  ff_hot
 ===================================  =======  =======  =======
-Held 100 fC, model (mV)              61.07    54.25    69.11
-Held 100 fC, transistors (mV)        60.82    54.26    68.69
-Difference (%)                       0.42     0.01     0.61
-ENC at 100 pF, model (e-)            1430     1368     1445
-ENC at 100 pF, enc bench (e-)        1448     1380     1468
-INL, model (%)                       0.123    0.084    0.166
-INL, inl bench (%)                   0.13     0.10     0.17
+Held 100 fC, model (mV)              67.48    60.18    76.75
+Held 100 fC, transistors (mV)        66.94    59.53    76.08
+Difference (%)                       0.80     1.09     0.87
+ENC at 100 pF, model (e-)            1179     1080     1251
+ENC at 100 pF, enc bench (e-)        1174     1082     1246
+INL, model (%)                       0.092    0.059    0.111
+INL, inl bench (%)                   0.079    0.051    0.112
+Shaper fit, largest residual (%)     18.9     31.3     10.0
 ===================================  =======  =======  =======
 
-The model lies within 0.61 % of the transistors at every corner. The fits
-of the pole-zero stage and the shaper are 0.5 % to 1.7 % off between 30 and
-200 kHz at ss_cold, and the front's fit leaves up to 1.2 % of the pz charge.
-The model's INL lies within 0.02 % of full scale of the transistors'. It
-holds the shaper linear and takes the gain against charge from the pz
-current and the follower alone, so the pole-zero stage's own bend reaches
-it only through its virtual ground, which the pz current sees. From 20 to
-200 pF the model's ENC lies within 4 % of the enc bench.
+The model lies within 1.1 % of the transistors at every corner, and its
+ENC within 0.5 % of the enc bench. The shaper's fit leaves its largest
+residual at the top of its band (section 4). The model's INL lies within
+0.02 % of full scale of the transistors'. It holds the shaper linear and
+takes the gain against charge from the pz current and the follower alone,
+so the pole-zero stage's own bend reaches it only through its virtual
+ground, which the pz current sees.
 
 4 Design problems met
 =====================
@@ -153,3 +155,11 @@ the signal and changes the charge that Cpz and the Mz stacks pass. The deck
 now drives the real pole-zero stage and reads the current with an ammeter,
 and the model lies within 0.61 % with an INL within 0.02 % of the
 transistors'.
+
+Shaper fit after the noise work. ota_p's loop now crosses over near
+0.5 MHz (Pole-zero stage, shaper and their OTAs, section 1.2), so the
+shaper adds phase near the top of the fitted band, which the form with
+one extra pole does not follow. The largest residual of the shaper fit rose
+from 8 % to 31 % at ss_cold, while the held signal still agrees within
+1.1 %. A form with a second extra pole, or a band ending at 200 kHz, would
+follow it better. Neither was tried.
