@@ -118,6 +118,10 @@ shaper_out    0.425 / 0.377 V    0.549 / 0.558 V    0.635 / 0.733 V
 iped Rfb now follows vref less than before, because iped no longer rises
 with the low resistor corner that also lowers Rfb. The baseline spans
 0.38 V to 0.73 V, with 77 mV above the floor of ota_p at ss_cold.
+Over the eight crossings of the crossings configuration it lies between
+0.355 V (ss, 1.71 V, -40 C, low R C) and 0.768 V (ff, 1.89 V, 85 C, high
+R C), from `signoff sim crossings/umbcsa_crossings.toml bias_op` at those
+corners on the same tree.
 
 2 Injection cell
 ================
