@@ -175,8 +175,8 @@ ENC at shaper_out (e-)              1082       1174       1245
 4 Noise
 =======
 
-The enc bench prints the largest device shares of the .noise run. The
-ota_p shares at tt are listed below, from the enc run of the tree before
+The enc bench prints the largest transistor and resistor shares of the
+.noise run. The ota_p shares at tt are listed below, from the enc run of the tree before
 this design (`signoff sim signoff/umbcsa.toml enc --corner tt`, ENC
 1448 e-) and from the run of section 3 (ENC 1174 e-).
 
@@ -185,11 +185,11 @@ Device       Before       Now
 ============ ============ ============
 M7           318 e-       166 e-
 M6           240 e-       181 e-
-M8           231 e-       below 146 e-
+M8           231 e-       123 e-
 M5           226 e-       172 e-
 M3, M4       210 e-       162 e-
-M1           191 e-       below 146 e-
-RZ           260 e-       about 80 e-
+M1           191 e-       3 e-
+RZ           270 e-       82 e-
 ============ ============ ============
 
 The first stage (M3 to M6) is now the largest part of ota_p. Its white
