@@ -169,16 +169,16 @@ ota_n least Vds - Vdsat (mV)        208        226        245
 ota_p least Vds - Vdsat (mV)        223        343        405
 ota_p bias current, ibp (uA)        3.88       4.99       6.14
 ota_n bias current, ibn (uA)        3.82       4.86       5.93
-ENC at shaper_out (e-)              1082       1174       1245
+ENC at shaper_out (e-)              1082       1174       1246
 =================================== ========== ========== ==========
 
 4 Noise
 =======
 
 The enc bench prints the largest transistor and resistor shares of the
-.noise run. The ota_p shares at tt are listed below, from the enc run of the tree before
-this design (`signoff sim signoff/umbcsa.toml enc --corner tt`, ENC
-1448 e-) and from the run of section 3 (ENC 1174 e-).
+.noise run. The ota_p shares at tt are listed below, from the enc run of
+the tree before this design (`signoff sim signoff/umbcsa.toml enc --corner
+tt`, ENC 1448 e-) and from the run of section 3 (ENC 1174 e-).
 
 ============ ============ ============
 Device       Before       Now
