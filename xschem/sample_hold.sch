@@ -9,12 +9,27 @@ T {phase drivers, small because they load only the switch gates} -40 -120 0 0 0.
 T {NMOS switch carries the low inputs, LVT PMOS the high ones} 560 -120 0 0 0.2 0.2 {}
 T {half-size dummies on the CH side cancel the pedestal} 860 -120 0 0 0.2 0.2 {}
 T {CH 2 pF as two 1 pF MIM units, bottom plate on vss} 1140 -120 0 0 0.2 0.2 {}
-T {LVT follower, pfet_01v8 would need a Vsg near 1 V at 27 uA} 1440 260 0 0 0.2 0.2 {}
-T {mirror 2:11 from the 5 uA diode gives 27.5 uA} 1440 -120 0 0 0.2 0.2 {}
+T {LVT follower, pfet_01v8 would need a Vsg near 1 V} 1440 260 0 0 0.2 0.2 {}
+T {1:1 mirror, so the follower runs at the 5 uA of ibp} 1440 -120 0 0 0.2 0.2 {}
 T {W 2 gives about 0.6 kohm in track} 660 -20 0 0 0.2 0.2 {}
 T {W 4 at L 0.35, the least L of the LVT device} 660 180 0 0 0.2 0.2 {}
-T {L 2 for output resistance and match} 1560 -20 0 0 0.2 0.2 {}
-T {W/L 40 keeps Vsg near 0.53 V} 1560 180 0 0 0.2 0.2 {}
+T {LVT W/L 1 at gm/Id near 5 makes a third of the follower gm in noise, Vdsat 0.24 V at ss_cold} 1560 -20 0 0 0.2 0.2 {}
+T {W/L 40 in weak inversion keeps Vsg near 0.4 V at 5 uA} 1560 180 0 0 0.2 0.2 {}
+T {diode equal to MCS, 1:1 so neither the bias cell nor the diode is multiplied} 1740 -80 0 0 0.2 0.2 {}
+T {1 Mohm and 4 pF, a 40 kHz pole on the mirror gate} 2040 -120 0 0 0.2 0.2 {}
+T {1 Mohm puts the diode and bias cell noise well below the kT/C of CF} 2040 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RF W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -30 0 1 {name=l51 lab=ibp}
+C {lab_pin.sym} 2100 30 0 1 {name=l52 lab=gate_filtered}
+C {lab_pin.sym} 2080 0 0 0 {name=l53 lab=vss}
+T {4 pF to vdd holds the kT/C noise of the gate near 100 e- at out} 2340 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 100 0 0 {name=CF W=22.4 L=22.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 70 0 0 {name=l54 lab=gate_filtered}
+C {lab_pin.sym} 2400 130 0 0 {name=l55 lab=vdd}
+T {6 pF beside the 2 pF load bounds the follower noise to about 210 e-} 1740 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 360 0 0 {name=CO W=22.4 L=22.4 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 330 0 0 {name=l56 lab=out}
+C {lab_pin.sym} 1800 390 0 0 {name=l57 lab=vss}
 T {wire load estimates} 1140 360 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -280 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -240 0 0 {name=p2 lab=out}
@@ -65,14 +80,14 @@ C {lab_pin.sym} 920 200 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=C1 W=22.4 L=22.4 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l33 lab=ch}
 C {lab_pin.sym} 1200 130 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MBD L=2 W=8 nf=1 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MBD L=8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l36 lab=ibp}
 C {lab_pin.sym} 1820 30 0 0 {name=l37 lab=ibp}
 C {lab_pin.sym} 1820 0 0 0 {name=l38 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MCS L=2 W=8 nf=1 mult=11 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MCS L=8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l40 lab=ibp}
+C {lab_pin.sym} 1480 0 0 0 {name=l40 lab=gate_filtered}
 C {lab_pin.sym} 1520 30 0 0 {name=l41 lab=out}
 C {lab_pin.sym} 1520 0 0 0 {name=l42 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MSF L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
