@@ -22,7 +22,7 @@ meas tran charge integ i(vcharge) from = 1.9u to = 3u
 let charge_c = abs(charge)
 echo charge_c = $&charge_c
 
-* The follower's bandwidth filters the shaper's noise above a few MHz at
+* The follower's bandwidth filters the shaper's noise above about 1.5 MHz at
 * out, but CH samples it in full. The noise at ch is printed beside the
 * figure, so the part that a hold freezes on CH can be read in ENC.
 meas tran ch_baseline avg v(xhold.ch) from=1.5u to=2u
