@@ -24,14 +24,15 @@ echo charge_c = $&charge_c
 
 * The follower's bandwidth filters the shaper's noise above about 1.5 MHz at
 * out, but CH samples it in full. The noise at ch is printed beside the
-* figure, so the part that a hold freezes on CH can be read in ENC.
+* figure, so the part that a hold freezes on CH can be read in ENC. It runs
+* to 10 GHz, because the switch and CH put their kT/C above 100 MHz.
 meas tran ch_baseline avg v(xhold.ch) from=1.5u to=2u
 meas tran ch_max max v(xhold.ch) from=2u to=12u
 let ch_peak = ch_max - ch_baseline
 echo ch_peak_v = $&ch_peak
 set ch_gain = $&ch_peak
 set ch_charge = $&charge_c
-noise v(xhold.ch) iq dec 20 10 100meg 1
+noise v(xhold.ch) iq dec 20 10 10g 1
 setplot noise2
 let ch_noise = onoise_total
 echo ch_noise_v = $&ch_noise

@@ -8,7 +8,7 @@ T {sample_hold.sch  track switch, hold capacitor and follower} -200 -360 0 0 0.4
 T {phase drivers, small because they load only the switch gates} -40 -120 0 0 0.2 0.2 {}
 T {NMOS switch carries the low inputs, LVT PMOS the high ones} 560 -120 0 0 0.2 0.2 {}
 T {half-size dummies on the CH side cancel the pedestal} 860 -120 0 0 0.2 0.2 {}
-T {CH 2 pF as two 1 pF MIM units, bottom plate on vss} 1140 -120 0 0 0.2 0.2 {}
+T {CH 4 pF as four 1 pF MIM units, bottom plate on vss, so kT/C is at most 330 e-} 1140 -120 0 0 0.2 0.2 {}
 T {LVT follower, pfet_01v8 would need a Vsg near 1 V} 1440 260 0 0 0.2 0.2 {}
 T {1:1 mirror, so the follower runs at the 5 uA of ibp} 1440 -120 0 0 0.2 0.2 {}
 T {W 2 gives about 0.6 kohm in track} 660 -20 0 0 0.2 0.2 {}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 920 170 0 0 {name=l29 lab=ch}
 C {lab_pin.sym} 880 200 0 0 {name=l30 lab=hold_b}
 C {lab_pin.sym} 920 230 0 0 {name=l31 lab=ch}
 C {lab_pin.sym} 920 200 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=C1 W=22.4 L=22.4 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 100 0 0 {name=C1 W=22.4 L=22.4 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l33 lab=ch}
 C {lab_pin.sym} 1200 130 0 0 {name=l34 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MBD L=8 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
