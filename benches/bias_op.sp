@@ -5,7 +5,7 @@
 
 .include inc/front_bench.inc
 xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
-iq 0 in dc 0
+iq vdd_in in dc 0
 .option sparse
 
 .control

@@ -9,7 +9,7 @@ xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
 
 * The hold switch stays in track (hold at vss), so the switch, CH, the
 * follower and its bias all reach out with the 2 pF load of the bench.
-iq     0 charge_in dc 0 ac 1 exp(0 0.11111u 2u 0.1n 2.0001u 90n)
+iq     vdd_in charge_in dc 0 ac 1 exp(0 0.11111u 2u 0.1n 2.0001u 90n)
 vcharge charge_in in 0
 .control
 set num_threads=1
