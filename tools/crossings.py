@@ -21,9 +21,9 @@ CONFIG = "crossings/umbcsa_crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
 RUNS = ROOT / "build" / "crossings"
 
-# power and baseline hold at typical alone, pulse only writes waveforms
-BENCHES = ["enc", "peaking", "inl", "csa_loop", "testmode", "recovery", "channel", "pz_loop",
-           "shaper_loop", "ota_margin", "startup", "repeat", "pz_match", "pair"]
+# baseline holds at typical alone, pulse only writes waveforms
+BENCHES = ["enc", "enc_held", "peaking", "inl", "csa_loop", "testmode", "recovery", "channel", "pz_loop",
+           "shaper_loop", "ota_margin", "startup", "repeat", "pz_match", "pair", "power", "supply"]
 
 
 class CrossingsError(RuntimeError):

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # model_records.py  model records and ENC curve for the datasheet
 # ------------------------------------------------------------------
-"""Runs the model bench and the enc bench at the three corners and writes doc/model.rst and its plots.
+"""Runs the model bench, the enc bench and the enc_held bench at the three corners and writes doc/model.rst and its plots.
 
 The enc bench runs at several detector capacitances (--at cdet=...), so
 the model's ENC curve has transistor points beside it.
@@ -58,6 +58,18 @@ def transistor_enc(output):
     return found
 
 
+def held_enc(output):
+    """{corner: (ENC at out, ENC on CH)} from the enc_held bench's summary lines."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"enc_held (\S+): (.*)$", line.strip())
+        if match:
+            values = dict(re.findall(r"(\w+)=([-+\d.eE]+)", match[2]))
+            if "enc_e" in values and "ch_enc_e" in values:
+                found[match[1]] = (float(values["enc_e"]), float(values["ch_enc_e"]))
+    return found
+
+
 def corner_model(corner):
     folder = OUT / "model" / "spec" / "model" / corner
     logs = {name: (folder / f"{name}.log").read_text() for name in LOGS}
@@ -79,7 +91,7 @@ def table(title, header, rows):
     return lines + [rule, ""]
 
 
-def write(results, transistors, commit, date):
+def write(results, transistors, held, commit, date):
     lines = [
         ".. " + "-" * 66,
         ".. model.rst  model figures of the channel, generated",
@@ -144,9 +156,14 @@ def write(results, transistors, commit, date):
     lines += ["4 Linearity and line width", "--------------------------", ""]
     rows = [["INL, 0 to 300 fC in 5 fC steps (%)", *(f"{results[c][1]['inl_pct']:.3f}" for c in CORNERS)],
             ["Gain at 100 fC (mV/fC)", *(f"{results[c][1]['gain_mv_fc']:.4f}" for c in CORNERS)],
-            ["662 keV FWHM at 100 pF (%)", *(f"{results[c][1]['fwhm_662_pct']:.3f}" for c in CORNERS)]]
+            ["662 keV FWHM at 100 pF (%)", *(f"{results[c][1]['fwhm_662_pct']:.3f}" for c in CORNERS)],
+            ["ENC at out in track mode, enc_held bench (e-)", *(f"{held[c][0]:.0f}" for c in CORNERS)],
+            ["ENC on CH to 10 GHz, enc_held bench (e-)", *(f"{held[c][1]:.0f}" for c in CORNERS)],
+            ["662 keV FWHM with the ENC on CH (%)", *(f"{model.line_width_pct(held[c][1]):.3f}" for c in CORNERS)]]
     lines += table("The model's linearity and the 662 keV line width of Ce:GAGG (57,000 photons/MeV, APD quantum "
-                   "efficiency 0.8, gain 50, excess noise factor 2.2) are listed below.", ["Figure", *CORNERS], rows)
+                   "efficiency 0.8, gain 50, excess noise factor 2.2) are listed below. The last line takes the "
+                   "same statistics with the ENC that a hold freezes on CH, read by the enc_held bench of the "
+                   "same run, which is the larger of its two figures.", ["Figure", *CORNERS], rows)
     DOC.write_text("\n".join(lines))
 
 
@@ -185,8 +202,12 @@ def main():
     if missing:
         raise SystemExit(f"the enc runs gave no figure for {missing}; see {OUT / 'enc.log'}")
 
+    held = held_enc(run("enc_held", "--corner", corners, "--out", str(OUT / "enc_held"), "-j", "3"))
+    if sorted(held) != sorted(CORNERS):
+        raise SystemExit(f"the enc_held runs gave figures for {sorted(held)} only; see {OUT / 'enc_held.log'}")
+
     results = {corner: corner_model(corner) for corner in CORNERS}
-    write(results, transistors, commit, date)
+    write(results, transistors, held, commit, date)
     plot(results, transistors, commit)
     print(f"wrote {DOC.relative_to(ROOT)} and doc/img/enc_capacitance.png")
 
