@@ -50,7 +50,7 @@ def pulse():
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right", fontsize=7, ncol=2)
-    bottom.set_title("tt: 100 fC at 2.35 us tracked, at 17.35 us held with hold_dly 30", fontsize=9)
+    bottom.set_title("tt: 100 fC at 2.35 us tracked, at 17.35 us held with hold_dly 32", fontsize=9)
     figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(IMAGES / "pulse.png", dpi=90)
