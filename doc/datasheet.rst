@@ -10,8 +10,10 @@ Ce:GAGG scintillator, for a hard X-ray monitor ASIC on SKY130, supplied at
 1.71 to 1.89 V over -40 to 85 C. The APD anode drives the input directly,
 so the signal charge and the detector leakage both flow into the channel.
 A charge of 0 to 300 fC becomes a held voltage on a 2 pF load at about
-0.61 mV/fC, which a system ADC reads. The ENC is about 1450 e- rms at
-100 pF and 2 nA.
+0.67 mV/fC, which a system ADC reads. The ENC is about 1170 e- rms at
+100 pF and 2 nA at the shaper output and about 1190 e- on the hold
+capacitor that the ADC reads. The detector returns to vdd_in, the
+channel's detector reference pin.
 
 The charge-sensitive amplifier (CSA) is a folded cascode whose input is an
 array of 512 pfet_01v8 units, sized against the 100 pF detector for the
@@ -24,8 +26,9 @@ current is exactly six times the feedback current and the CSA's pole is
 cancelled for any leakage and for a nonlinear Mf. The pole-zero stage turns
 that current into a step that decays with tau0 = 1.23 us, and a unity-gain
 Sallen-Key shaper adds two poles at tau0, so the shape is CR-RC2. A
-sample-and-hold (transmission gate and 2 pF) freezes the peak on command of
-the sequencer, and a PMOS source follower drives the load. An injection
+sample-and-hold (transmission gate and 4 pF) freezes the peak on command of
+the sequencer, and a PMOS source follower, biased through a filtered 1:1
+mirror and loaded by 6 pF of its own, drives the load. An injection
 cell steps a bench test voltage onto the input through 0.2 pF for the test
 mode, and a beta-multiplier bias cell with a start-up branch feeds every
 block.
@@ -37,8 +40,8 @@ extracted layout. Unless a run says otherwise, the charge amplifier core
 other block from its schematic netlist with estimated wire loads. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives)
 and ff_hot (ff, 1.89 V, 85 C, low passives). ngspice has no periodic noise
-analysis, so every noise figure is an estimate from .noise at the shaper
-output.
+analysis, so every noise figure is an estimate from .noise, at the shaper
+output, at out in track mode or on the hold capacitor.
 
 2 Ports
 =======
@@ -98,17 +101,24 @@ First start after reset         fifth edge after rst_n rises
 The hold delay that meets the peak moves with the corner and with
 temperature. The whole-channel benches find the peak in track mode and hold
 at the nearest count, which gave the counts below (channel bench, `make
-signoff` of 2026-12-22 on commit 290cdbf). The peak moves by 0.11 us from
+signoff` of 2026-12-22 on commit 905ff9c). The peak moves by 0.11 us from
 -40 to 85 C at tt (temperature record, section 8.5), so a count of 30
 serves the whole temperature range at typical process.
 
 =========  ============================  ==================  ==========
 Corner     Conditions                    Peak after charge   hold_dly
 =========  ============================  ==================  ==========
-tt         tt, 1.80 V, 27 C              2.98 us             30
-ss_cold    ss, 1.71 V, -40 C, high RC    3.66 us             37
-ff_hot     ff, 1.89 V, 85 C, low RC      2.35 us             24
+tt         tt, 1.80 V, 27 C              3.15 us             32
+ss_cold    ss, 1.71 V, -40 C, high RC    3.76 us             38
+ff_hot     ff, 1.89 V, 85 C, low RC      2.57 us             26
 =========  ============================  ==================  ==========
+
+The figure below shows the shaper output for 100 fC at the three corners,
+and at tt one event tracked and one held, with the CSA, pole-zero and held
+outputs and hold (pulse bench, `make plots` of 2026-12-22 on the tree of
+commit b7f1850, extracted csa core).
+
+.. image:: img/pulse.png
 
 A charge that arrives anywhere within the 100 ns of its counting clock
 period is held within 0.08 % of the same value at ff_hot, where the pulse
@@ -134,9 +144,9 @@ of Cinj (0.2 pF) from vss to vtest, which puts Cinj times vtest on the
 input. hold rises after hold_dly periods and falls with test_en. The plate
 then returns to vss through a current-limited ramp, slow enough for Mf to
 take the returned charge without driving the CSA output out of its range.
-The ramp reaches 1 % of a 1.5 V step after 107 us at tt, 151 us at ss_cold
-and 67 us at ff_hot, and of a 0.5 V step after 42.5 us, 57.9 us and
-28.1 us (repeat bench, `make signoff` of 2026-12-22).
+The ramp reaches 1 % of a 1.5 V step after 109 us at tt, 134 us at ss_cold
+and 79 us at ff_hot, and of a 0.5 V step after 43.5 us, 51.7 us and
+32.7 us (repeat bench, `make signoff` of 2026-12-22 on commit 905ff9c).
 
 The sequencer therefore takes no start of either kind for 2000 clock
 periods (200 us) after a test is released, so the least test period is
@@ -163,6 +173,20 @@ at ss_cold and 0.70 ms at ff_hot, and the shaper output within 1 mV after
 returned to vdd_in, lifts the input with the ramp, and until Mf has pulled
 the input down to its level the CSA output sits at the bottom rail.
 
+3.4 Detector connection
+-----------------------
+
+The input sits one source-gate voltage of the input array below vdd_in and
+follows it, so vdd_in is the detector's reference pin. The APD's bias
+filter and its leakage path must return to vdd_in, not to vss. The
+detector's far plate then moves with the input, and 1 mV on vdd_in reads as
+at most 1.62 fC at the input between 1 kHz and 1 MHz (row
+vdd_in_rejection). Returned to vss, the same 100 pF detector reads vdd_in
+as about 145 fC per mV, so an ordinary regulator on vdd_in would then
+exceed the channel's own ENC several times over. vdd_in also sets the
+reference of the pole-zero stage, so the held output follows a slow drift
+of vdd_in by 0.96 mV per mV (section 8.1).
+
 4 Electrical characteristics
 ============================
 
@@ -170,67 +194,75 @@ the input down to its level the CSA output sits at the bottom rail.
 -----------------------------
 
 The table below gives the figures of the run `make signoff` of 2026-12-22
-(signoff 1.6c, commit 290cdbf) at the three corners. The external charge is
-a 10 ns current pulse through the detector model (100 pF, 2 nA), except for
-the ENC, whose gain comes from a 10 fC pulse with a 90 ns decay. The core
-alone is the drawn csa cell in its own configuration, with its bias lines
-fed from ideal references.
+(signoff 1.6c, commit 905ff9c) at the three corners. The external charge is
+a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
+vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
+90 ns decay. The core alone is the drawn csa cell in its own configuration,
+with its bias lines fed from ideal references.
 
 ======================================  ================  =======  =======  =======
 Figure                                  Limit             tt       ss_cold  ff_hot
 ======================================  ================  =======  =======  =======
-ENC at 100 pF, 2 nA (e- rms)            at most 2500      1448     1380     1468
-ENC at 100 pF, stretch (e- rms)         at most 1800      1448     1380     1468
-Peaking time (us)                       2.25 to 3.75      2.96     3.64     2.34
-INL, 0 to 300 fC, held (% of FS)        at most 2         0.13     0.10     0.17
-CSA loop phase margin, channel (deg)    at least 60       93.5     93.9     93.6
+ENC at 100 pF, 2 nA (e- rms)            at most 2500      1171     1080     1242
+ENC at 100 pF, stretch (e- rms)         at most 1800      1171     1080     1242
+Peaking time (us)                       2.25 to 3.75      3.03     3.62     2.47
+INL, 0 to 300 fC, held (% of FS)        at most 2         0.038    0.025    0.083
+CSA loop phase margin, channel (deg)    at least 60       92.3     92.3     92.3
 CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
-Test mode against Cinj x step (%)       at most 3         0.023    0.109    0.038
-Return 20 us after 300 fC, stretch (%)  at most 1         0.35     0.37     0.24
-Conversion gain, held (mV/fC)           0.3 to 2.5        0.608    0.543    0.687
-PZ stage loop phase margin (deg)        at least 45       69.3     78.2     58.8
-Shaper loop phase margin (deg)          at least 45       93.9     97.5     90.0
-Bias start-up (us)                      at most 50        7.7      9.3      5.5
+Test mode against Cinj x step (%)       at most 3         0.028    0.095    0.003
+Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.10     0.11
+Conversion gain, held (mV/fC)           0.3 to 2.5        0.669    0.594    0.760
+PZ stage loop phase margin (deg)        at least 45       71.4     79.3     63.3
+Shaper loop phase margin (deg)          at least 45       73.6     76.8     70.7
+Bias start-up (us)                      at most 50        3.1      3.2      2.9
 ======================================  ================  =======  =======  =======
 
-The baseline sigma over 30 mismatch samples at tt is 6.5 mV (limit 25 mV),
+The baseline sigma over 30 mismatch samples at tt is 4.63 mV (limit 25 mV),
 the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
-the power at tt is 0.90 mW (limit 1.2 mW), in the same run.
+the power at tt is 0.879 mW (limit 1.2 mW), in the same run.
 
 The model's held 100 fC signal, read at the whole channel's hold instant,
-agrees with the transistors' within 0.42 % at tt, 0.01 % at ss_cold and
-0.61 % at ff_hot (limit 3 %, model bench, `make model_records` of
-2026-12-22 on commit 975edee). The model is described in section 5.
+agrees with the transistors' within 0.86 % at tt, 1.36 % at ss_cold and
+1.00 % at ff_hot (limit 3 %, model bench, same run). The model is described
+in section 5.
 
 4.2 Rows of the project
 -----------------------
 
-The rows below guard the test mode, the headroom and the matching that the
-review of the schematic channel found short. Their figures come from the
-same run as section 4.1.
+The rows below hold the channel where its user reads it (power at every
+corner, the ENC at the held output and the supply rejection), and guard the
+test mode, the headroom and the matching that the reviews found short.
+Their figures come from the same run as section 4.1.
 
 =============================================  ================  =======  =======  =======
 Figure                                         Limit             tt       ss_cold  ff_hot
 =============================================  ================  =======  =======  =======
-Test kept during a pulse against one kept      at most 3         0.10     0.12     0.03
-during the guard, 300 fC (%)
-Plate return from 1.5 V (us)                   at most 200       107      151      67
-Plate return from 0.5 V (us)                   at least 20       42.5     57.9     28.1
-CSA loop gain at 10 Hz (dB)                    at least 74       81.4     81.4     78.4
-Second of two 100 fC pulses 15 us apart (%)    at most 1         0.43     0.52     0.39
-ota_n least Vds - Vdsat (mV)                   at least 50       222      211      230
-ota_p least Vds - Vdsat (mV)                   at least 50       334      282      302
-Input charge per mV of vdd_in, detector on     at most 3         1.57     1.76     1.48
+Power, idle with the clock running (mW)        at most 1.2       0.879    0.652    1.129
+ENC at out in track mode, 2 pF load (e- rms)   at most 1800      1160     1068     1230
+Input charge per mV of vdd_in, detector on     at most 3         1.45     1.62     1.47
 vdd_in, 1 kHz to 1 MHz (fC/mV)
-Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.109    0.133    0.092
+Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.099    0.104    0.096
 (fC/mV)
+Test kept during a pulse against one kept      at most 3         0.11     0.09     0.09
+during the guard, 300 fC (%)
+Plate return from 1.5 V (us)                   at most 200       109      134      79
+Plate return from 0.5 V (us)                   at least 20       43.5     51.7     32.7
+CSA loop gain at 10 Hz (dB)                    at least 74       81.3     81.3     79.5
+Second of two 100 fC pulses 15 us apart (%)    at most 1         0.16     0.18     0.11
+ota_n least Vds - Vdsat (mV)                   at least 50       226      208      245
+ota_p least Vds - Vdsat (mV)                   at least 50       343      223      405
 =============================================  ================  =======  =======  =======
 
-The two supply rows were added after that run, and their figures come from
-the supply bench (`signoff sim signoff/umbcsa.toml supply` of 2026-12-22 on
-commit 5237420, section 8.1).
+The ENC at out is read in track mode, where the follower's bandwidth of
+about 1.5 MHz also filters the shaper's noise above it, so it reads below
+the shaper's figure. A hold freezes that noise on CH in full. The same
+bench gives the ENC on CH, integrated to 10 GHz, as 1194, 1102 and 1265 e-,
+which is the figure that a held sample carries (section 6). The held
+output shifts by 0.96 mV per mV of vdd_in at DC at every corner, and by
+0.88, 0.67 and 1.12 mV per mV at 100 kHz (supply bench, same run,
+section 8.1).
 
-The pole-zero residual 20 us after 300 fC is at most 0.43 % of the peak over
+The pole-zero residual 20 us after 300 fC is at most 0.17 % of the peak over
 30 mismatch samples at tt (limit 1 %).
 
 4.3 Crossings
@@ -254,41 +286,61 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-22 on commit 975edee.
+model's figures of `make model_records` of 2026-12-22 on commit 905ff9c.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
-Held 100 fC signal (mV)                  61.07    54.25    69.11
-Held 100 fC signal, transistors (mV)     60.82    54.26    68.69
-Conversion gain (mV/fC)                  0.611    0.543    0.691
-Peaking time at the shaper (us)          3.02     3.72     2.38
-INL, 0 to 300 fC on a 5 fC grid (%)      0.123    0.084    0.166
-ENC at 100 pF (e-)                       1430     1368     1445
-ENC intercept, 0 to 200 pF (e-)          999      974      994
-ENC slope, 0 to 200 pF (e-/pF)           5.03     4.63     5.21
+Held 100 fC signal (mV)                  67.44    60.23    76.81
+Held 100 fC signal, transistors (mV)     66.87    59.42    76.05
+Conversion gain (mV/fC)                  0.674    0.602    0.768
+Peaking time at the shaper (us)          3.06     3.65     2.50
+INL, 0 to 300 fC on a 5 fC grid (%)      0.066    0.043    0.093
+ENC at 100 pF (e-)                       1175     1075     1247
+ENC intercept, 0 to 200 pF (e-)          783      788      749
+ENC slope, 0 to 200 pF (e-/pF)           4.41     3.29     5.49
+662 keV FWHM at 100 pF (%)               2.019    2.017    2.020
 =======================================  =======  =======  =======
 
-The model's INL lies within 0.02 % of full scale of the transistors'
+The model's INL lies within 0.03 % of full scale of the transistors'
 (section 7), although it holds the shaper linear and takes the gain against
 charge from the pz current and the follower alone. Its fitted parameters
-are in doc/model.rst.
+are in doc/model.rst. The 662 keV line width of Ce:GAGG (57,000
+photons/MeV, APD quantum efficiency 0.8, gain 50, excess noise factor 2.2)
+is set by the photoelectron statistics. With the ENC on the hold capacitor
+(1194, 1102 and 1265 e-, section 6) in place of the shaper's it reads
+2.019 %, 2.018 % and 2.020 % at tt, ss_cold and ff_hot, so the hold path
+leaves it unchanged to the printed digits.
 
 6 Noise
 =======
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-22 on commit 975edee). The
-model lies within 4 % of the transistors from 20 to 200 pF.
+200 pF (points, `make model_records` of 2026-12-22 on commit 905ff9c). The
+model lies within 1.1 % of the transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png
 
-The enc bench's log lists each device's share at tt. The largest are the
-input array (632 e-), the fold sinks (402 e-) and one device of the shaper
-amplifier (318 e-, with two more of its devices near 235 e-), in the run of
-section 4.1. The ENC at 100 pF rises from 1326 e- at -40 C to 1534 e- at
-85 C at tt (temperature record, section 8.5).
+The ENC is read at three places, all at 100 pF and 2 nA in the run of
+section 4.1. The table below gives them.
+
+==================================================  =======  =======  =======
+ENC (e- rms)                                        tt       ss_cold  ff_hot
+==================================================  =======  =======  =======
+Shaper output (row enc)                             1171     1080     1242
+Held output in track mode (row enc_held)            1160     1068     1230
+Hold capacitor, integrated to 10 GHz                1194     1102     1265
+==================================================  =======  =======  =======
+
+In track mode the follower's bandwidth filters the shaper's noise above
+about 1.5 MHz, so out reads slightly below the shaper. A hold freezes the
+noise on the hold capacitor in full, so a held sample carries the third
+line, about 2 % above the shaper's figure. The device shares of both
+benches before and after the noise work are given in the noise notes
+(Noise of the channel, design notes). At tt the largest are the input
+array (642 e-), the fold sinks (308 e-), the cascode load source (189 e-)
+and the devices of the shaper amplifier (158 to 180 e- each).
 
 7 Linearity
 ===========
@@ -296,7 +348,7 @@ section 4.1. The ENC at 100 pF rises from 1326 e- at -40 C to 1534 e- at
 The deviation of the held output from its fitted line is shown below, for
 the inl bench's seven charges of each corner in the run of section 4.1
 (points) and for the model on a 5 fC grid (dashed, `make model_records`).
-The transistors' INL is at most 0.17 % of full scale.
+The transistors' INL is at most 0.083 % of full scale.
 
 .. image:: img/linearity.png
 

@@ -4,7 +4,9 @@ umbcsa plan review record
 
 The plan was reviewed twice before design work, from the requirements and
 the plan alone, its changes in the first cut once more (section 3), and the
-schematic channel at its corners and crossings (section 4). Each row below gives the failing case that was shown, its
+schematic channel at its corners and crossings (section 4). The built
+channel and the plan of the work after the specification were reviewed
+once more (section 5). Each row below gives the failing case that was shown, its
 severity, the fix now in the design (or the reason for none), and the test
 or run that covers it. Every row is now covered by a row of signoff, a
 planted fault or a recorded run.
@@ -357,3 +359,114 @@ the rows that now cover them.
        give that time.
      - The powerup bench, judged by no row, and the power-up record at the
        three corners (0.17 to 0.63 ms for the input, doc/records.rst).
+
+5 Review of the built channel
+=============================
+
+The channel as built was reviewed on a copy of the project, with short
+runs of its own benches, and the plan of the work after the specification
+by hand calculation. The rows below are the findings that concern the
+held output, the detector return, the mismatch runs, the hold delay, the
+noise budget and the CI time. Each figure that a row quotes from the
+review was run again before the fix, and was found as given unless the
+row says otherwise. The figures after the fix come from `make signoff` of
+2026-12-22 on commit 905ff9c unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The ENC row reads the shaper output, so the hold switch, CH and the
+       follower were never counted. Read at out in track mode the ENC was
+       1782, 1701 and 1795 e- at tt, ss_cold and ff_hot, 23 % above the
+       shaper's, led by the follower's unfiltered 2:11 mirror and the
+       ibp_sh branch of the bias cell.
+     - serious
+     - The follower's current source is mirrored 1:1 through an RC filter
+       at 40 kHz, 6 pF at out bounds its bandwidth and CH is 4 pF. No gain
+       stage was added. enc_held now reads 1160, 1068 and 1230 e-, and the
+       ENC on CH, which a hold freezes, 1194, 1102 and 1265 e-, about 2 %
+       above the shaper's.
+     - Row enc_held (at most 1800 e-) at every corner in CI, the ENC on CH
+       printed beside it, and the crossings run.
+   * - 28
+     - A detector returned to vss reads vdd_in as 145 fC per mV, because
+       the input follows vdd_in. An ordinary regulator on vdd_in would
+       then miss the ENC row several times over.
+     - serious
+     - vdd_in is the detector reference pin. The APD bias filter and the
+       leakage return to vdd_in, every bench models the detector so, and
+       the datasheet gives the rule (sections 2 and 8.1). With that return
+       the input charge is at most 1.62 fC per mV of vdd_in and 0.104 fC
+       per mV of vdd over 1 kHz to 1 MHz.
+     - Rows vdd_in_rejection (at most 3 fC/mV) and vdd_rejection (at most
+       0.5 fC/mV) at every corner in CI (supply bench), and the supply
+       record with both returns.
+   * - 29
+     - The merged extraction of the core wrote M without mult, so each
+       merged group drew one unit's mismatch, 22.6 times too wide for the
+       input array.
+     - moderate
+     - Every merged device of the simulated core carries mult equal to its
+       M (umbcsa/extraction.py in make layout). That alone took the
+       baseline sigma from 6.47 to 6.13 mV and the worst pz_match sample
+       from 0.43 % to 0.40 % (`signoff sim` of both benches, 30 samples,
+       on commit 226062a). On the present channel they are 4.63 mV and
+       0.17 %.
+     - tests/test_extraction.py, which fails on any merged device of the
+       simulated netlist without an equal mult, and rows baseline_sigma
+       and pz_match (30 samples) in CI. The split of the baseline is in
+       make baseline_shares.
+   * - 30
+     - The hold count that meets the peak differs by corner, and nothing
+       told a user how to set hold_dly on a die. A self-triggered system
+       also holds late by its discriminator delay.
+     - moderate
+     - The datasheet gives a tester's procedure: run the test mode at each
+       count near the peak and keep the count of the largest held value
+       (section 3.1). The held value against the delay of trig is given
+       beside it.
+     - The records hold_scan (three corners) and trig_delay (tt) in make
+       records (doc/records.rst, datasheet sections 8.8 and 8.9).
+   * - 31
+     - The plan's noise budget at the held output did not close: the fold
+       sinks and ota_p alone could not bring the shaper to its aim, and a
+       gain stage had no line of its own.
+     - moderate
+     - The shaper's aim is 1300 e-, with the CSA bias filters, ota_p, the
+       shaper's impedance and the bias core as levers. It now reads 1171,
+       1080 and 1242 e-. No gain stage was needed.
+     - Rows enc and enc_held at every corner in CI, with the device shares
+       of both logs before and after in the noise notes (Noise of the
+       channel, design notes).
+   * - 32
+     - A clean-clone CI took more CPU time than a two-core CI machine can
+       give within its limit, before any new bench.
+     - moderate
+     - The baseline bench holds in the first event, the channel and
+       testmode benches run 15 us shorter, and pz_match takes a 20 ns
+       step. The gain at tt moved by 0.08 % and the test-mode error stayed
+       below 0.11 % (both benches at the three corners before and after
+       the change). The CI time is measured on a clean clone and
+       recorded in the README, against a budget of 150 CPU minutes.
+     - The CPU time of each clean-clone CI, in the README.
+   * - 33
+     - vref is drawn from vdd_in and is the pole-zero stage's reference,
+       so the held output follows vdd_in at DC, and the datasheet gave
+       only the charge per mV. The vss-return figure of 145 fC per mV was
+       not explained against about 101 fC per mV by hand.
+     - moderate
+     - The held output follows vdd_in by 0.96 mV per mV at DC and by 0.67
+       to 1.12 mV per mV at 100 kHz, given in the datasheet beside the
+       charge per mV. The charge that flows with a vss return is 100.7 fC
+       per mV at tt, and the rest of the 145 is the referral: near its
+       centre frequency the CR-RC2 chain passes a sine with 1.44 times its
+       gain for the peak of a pulse.
+     - The supply bench at every corner in CI and the supply record.
+

@@ -98,6 +98,13 @@ Held estimate after                      1452     1386     1471
 Held estimate against enc after          +2.1 %   +2.1 %   +2.2 %
 =======================================  =======  =======  =======
 
+With the shaper's noise work of the OTAs and bias cell in the channel as
+well, enc reads 1171, 1080 and 1242 e-, enc_held 1160, 1068 and 1230 e-
+and the ENC at ch 1194, 1102 and 1265 e- at tt, ss_cold and ff_hot
+(`make signoff` of 2026-12-22 on commit 905ff9c), so the ENC at ch lies
+about 2 % above the enc row at every corner (Noise of the channel, design
+notes).
+
 The enc row itself fell by about 25 e-, because the larger CH loads the
 shaper output through the switch and filters the amplifier noise that the
 Sallen-Key passes at high frequency.
@@ -149,9 +156,12 @@ commit 96e20dd). The channel draws 0.864 mW at tt, 0.540 mW at ss_cold
 and 1.325 mW at ff_hot (power bench, `signoff sim` at the three corners
 on commit 96e20dd), against 0.90 mW at tt and 1.39 mW at ff_hot before
 the change. The hold path now takes 10 uA at tt instead of 32.5 uA. The
-excess over 1.2 mW at ff_hot is the rise of the bias currents with
-temperature, mostly in the input array on vdd_in (449 uA), which the hold
-path does not carry.
+excess over 1.2 mW at ff_hot in that run was the rise of the bias currents
+with temperature, mostly in the input array on vdd_in (449 uA), which the
+hold path does not carry. With the steadier bias cell (Bias and injection
+cells, design notes) the channel draws 0.879, 0.652 and 1.129 mW at tt,
+ss_cold and ff_hot (row power_max, `make signoff` of 2026-12-22 on commit
+905ff9c).
 
 4 Previous design
 =================

@@ -3,27 +3,28 @@
 umbcsa is one readout channel for an avalanche photodiode behind a Ce:GAGG
 scintillator, for a hard X-ray monitor ASIC, on SKY130 at 1.71 to 1.89 V and
 -40 to 85 C. A charge of 0 to 300 fC from the APD anode becomes a held voltage
-on a 2 pF load, at about 0.61 mV/fC, with an ENC of about 1450 e- rms at
-100 pF and 2 nA. A built-in test mode injects a known charge for a production
-tester.
+on a 2 pF load, at about 0.67 mV/fC, with an ENC of about 1200 e- rms at
+100 pF and 2 nA where the system ADC reads it. The detector returns to
+vdd_in, the channel's detector reference pin. A built-in test mode injects a
+known charge for a production tester.
 
 The signal path is a folded-cascode charge amplifier with an aggregated
 pfet_01v8 input array, a pole-zero stage whose replica of the feedback
 transistor cancels the CSA pole, a unity-gain Sallen-Key shaper (CR-RC2,
-tau0 = 1.23 us), and a sample-and-hold with a PMOS source follower. A bias
-cell feeds every block, and a SystemVerilog sequencer runs the hold and the
-test mode.
+tau0 = 1.23 us), and a sample-and-hold with a PMOS source follower biased
+through a filtered 1:1 mirror. A bias cell feeds every block, and a
+SystemVerilog sequencer runs the hold and the test mode.
 
 ```
  vtest --[injection]----+
                         |
  APD ---------------- in --[csa: 512 x pfet_01v8 on vdd_in, Cf || Mf]-- out
-                       (drawn core; bias filters in csa_filter)          |
+ (returned to vdd_in)  (drawn core; bias filters in csa_filter)          |
        +---[Mz x 6 on the level-shifted output, Cpz = 6 Cf]--------------+
        |
        pz --[pz_stage: ota_n, Rfb || Cfb]-- pz_out --[shaper: Sallen-Key, ota_p]--+
                                                                                   |
- out <--[PMOS follower]--[CH 2 pF]--[transmission gate]<--------------------------+
+ out <--[PMOS follower, 6 pF]--[CH 4 pF]--[transmission gate]<--------------------+
 
  clk, rst_n, test_en, trig, hold_dly[5:0] --[sequencer, d_cosim]--[kit buffers]-- inj, hold
  bias cell (beta multiplier, start-up branch) --> every block, Iped into pz
@@ -32,66 +33,67 @@ test mode.
 ## Results
 
 The table below gives the figures of the run `make signoff` of 2026-12-22
-(signoff 1.6c), which ran `signoff run` on signoff/csa.toml and
-signoff/umbcsa.toml. In the channel the charge amplifier core (csa) is
-simulated from its extracted layout (capacitance only), and every other
-block from its schematic netlist. Each figure is the bench's worst at the
-corner named. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V,
--40 C, high passives) and ff_hot (ff, 1.89 V, 85 C, low passives).
+on commit 905ff9c (signoff 1.6c), which ran `signoff run` on
+signoff/csa.toml and signoff/umbcsa.toml, and both ended in SIGNOFF PASS.
+In the channel the charge amplifier core (csa) is simulated from its
+extracted layout (capacitance only), and every other block from its
+schematic netlist. Every bench models the detector returned to vdd_in. Each
+figure is the bench's worst at the corner named. The corners are tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot (ff,
+1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 100 pF and 2 nA | at most 2500 e- | 1448 | 1380 | 1468 | met |
-| ENC, stretch | at most 1800 e- | 1448 | 1380 | 1468 | met |
-| Peaking time | 2.25 to 3.75 us | 2.96 | 3.64 | 2.34 | met |
-| INL, 0 to 300 fC, held | at most 2 % | 0.13 | 0.10 | 0.17 | met |
-| CSA loop phase margin, channel | at least 60 deg | 93.5 | 93.9 | 93.6 | met |
+| ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1171 | 1080 | 1242 | met |
+| ENC, stretch | at most 1800 e- | 1171 | 1080 | 1242 | met |
+| Peaking time | 2.25 to 3.75 us | 3.03 | 3.62 | 2.47 | met |
+| INL, 0 to 300 fC, held | at most 2 % | 0.038 | 0.025 | 0.083 | met |
+| CSA loop phase margin, channel | at least 60 deg | 92.3 | 92.3 | 92.3 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
-| Baseline sigma, 30 samples | at most 25 mV | 6.5 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.023 | 0.109 | 0.038 | met |
-| Power | at most 1.2 mW | 0.90 | | | met (tt) |
-| Return 20 us after 300 fC, stretch | at most 1 % | 0.35 | 0.37 | 0.24 | met |
-| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.608 | 0.543 | 0.687 | met |
-| PZ stage loop phase margin | at least 45 deg | 69.3 | 78.2 | 58.8 | met |
-| Shaper loop phase margin | at least 45 deg | 93.9 | 97.5 | 90.0 | met |
-| Bias start-up, ramp and zero-current | at most 50 us | 7.7 | 9.3 | 5.5 | met |
-| Test kept during a pulse against one kept during the guard | at most 3 % | 0.10 | 0.12 | 0.03 | met |
-| Plate return from 1.5 V | at most 200 us | 107 | 151 | 67 | met |
-| Plate return from 0.5 V | at least 20 us | 42.5 | 57.9 | 28.1 | met |
-| CSA loop gain at 10 Hz | at least 74 dB | 81.4 | 81.4 | 78.4 | met |
-| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.43 | 0.52 | 0.39 | met |
-| Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.43 | | | met (tt) |
-| ota_n least Vds - Vdsat | at least 50 mV | 222 | 211 | 230 | met |
-| ota_p least Vds - Vdsat | at least 50 mV | 334 | 282 | 302 | met |
-| Input charge per mV of vdd_in, detector on vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.57 | 1.76 | 1.48 | met (own run) |
-| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.109 | 0.133 | 0.092 | met (own run) |
-| Model against transistors, held 100 fC | at most 3 % | 0.42 | 0.01 | 0.61 | met |
+| Baseline sigma, 30 samples | at most 25 mV | 4.63 | | | met (tt) |
+| Test mode against external charge | at most 3 % | 0.028 | 0.095 | 0.003 | met |
+| Power | at most 1.2 mW | 0.879 | | | met (tt) |
+| Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.10 | 0.11 | met |
+| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.669 | 0.594 | 0.760 | met |
+| PZ stage loop phase margin | at least 45 deg | 71.4 | 79.3 | 63.3 | met |
+| Shaper loop phase margin | at least 45 deg | 73.6 | 76.8 | 70.7 | met |
+| Bias start-up, ramp and zero-current | at most 50 us | 3.1 | 3.2 | 2.9 | met |
+| Power at every corner | at most 1.2 mW | 0.879 | 0.652 | 1.129 | met |
+| ENC at the held output, track mode | at most 1800 e- | 1160 | 1068 | 1230 | met |
+| Test kept during a pulse against one kept during the guard | at most 3 % | 0.11 | 0.09 | 0.09 | met |
+| Plate return from 1.5 V | at most 200 us | 109 | 134 | 79 | met |
+| Plate return from 0.5 V | at least 20 us | 43.5 | 51.7 | 32.7 | met |
+| CSA loop gain at 10 Hz | at least 74 dB | 81.3 | 81.3 | 79.5 | met |
+| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.16 | 0.18 | 0.11 | met |
+| Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.17 | | | met (tt) |
+| ota_n least Vds - Vdsat | at least 50 mV | 226 | 208 | 245 | met |
+| ota_p least Vds - Vdsat | at least 50 mV | 343 | 223 | 405 | met |
+| Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.45 | 1.62 | 1.47 | met |
+| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.099 | 0.104 | 0.096 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.86 | 1.36 | 1.00 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
 | Sequencer worst setup slack, slow and fast, 5 % derate | at least 0 ns | 76.3 | | | met (one run) |
 | Sequencer worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.111 | | | met (one run) |
 
-The two supply rows were added after that run, and their figures come from
-`signoff sim signoff/umbcsa.toml supply --corner tt` (and ss_cold, ff_hot)
-of 2026-12-22 on commit 5237420. Every bench models the detector returned
-to vdd_in, which is the channel's detector reference pin.
+The ENC at the held output is read in track mode, where the follower's
+bandwidth also filters the shaper's noise above about 1.5 MHz. A hold
+freezes that noise on CH in full, and the enc_held bench prints the ENC on
+CH beside its row: 1194, 1102 and 1265 e- at tt, ss_cold and ff_hot, about
+2 % above the shaper's (doc/notes_noise.rst).
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
 DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The rows
-from the kept tests to the OTA margins are the project's own: the kept tests
-and the plate returns guard the test mode, and the loop gain, the pulse
-pair, the pole-zero residual and the OTA margins hold the headroom and
-matching that the review of the schematic channel found short
-(doc/design_review.rst, section 4).
-
-The model row comes from the model bench in `make model_records` of
-2026-12-22 (commit 975edee), which runs the same bench as CI at the three
-corners. The sequencer's rows come from `signoff sim signoff/umbcsa.toml
-logic flow --corner tt` of 2026-12-22 on the sources of that commit. Both
-the testbench and the flow run once, at the corner tt of the table, because
-Icarus has no corner and the flow times its own slow and fast Liberty
-corners.
+from the power at every corner to the supply rows are the project's own.
+The power, held ENC and supply rows hold the channel where its user reads
+it, the kept tests and the plate returns guard the test mode, and the loop
+gain, the pulse pair, the pole-zero residual and the OTA margins hold the
+headroom and matching that the reviews found short (doc/design_review.rst,
+sections 4 and 5). The model and sequencer rows come from the same run.
+The testbench and the flow run once, at the corner tt of the table,
+because Icarus has no corner and the flow times its own slow and fast
+Liberty corners.
 
 At the crossings of process, supply, temperature and passives every row is
 met except the peaking time with the passives against the transistors
