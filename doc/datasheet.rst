@@ -269,12 +269,13 @@ The pole-zero residual 20 us after 300 fC is at most 0.17 % of the peak over
 -------------
 
 The crossings of process, supply, temperature and passives were run once
-outside CI (`make crossings` of 2026-12-22 on commit 3170541, doc/crossings.rst).
-Every row holds there but three. The peaking time misses its window at the
-four crossings of the passives against the transistors, and at ff, 1.89 V,
-85 C with high passives the pulse pair reads 1.0007 % (limit 1 %) and the
-return 20 us after 300 fC 1.02 % (stretch limit 1 %). Section 11 gives the
-reasons.
+outside CI (`make crossings` of 2026-12-22 on commit cd6960c, doc/crossings.rst).
+Every row holds at every crossing but the peaking time, which misses its
+window at three of the four crossings of the passives against the
+transistors (2.136, 4.156 and 3.896 us). At ff, 1.89 V, 85 C with high
+passives, the slowest crossing, the pulse pair reads 0.29 % (limit 1 %),
+the return 20 us after 300 fC 0.26 % (stretch limit 1 %) and the held ENC
+1304 e-. Section 11 gives the reasons for the misses.
 
 5 Model
 =======
@@ -448,21 +449,31 @@ these were 0.44, 0.63 and 0.17 ms and 0.83, 1.02 and 0.62 ms.
 
 The held baseline over 30 mismatch samples at tt was split into the steps
 of the chain, read in track mode before the hold (`make baseline_shares` of
-2026-12-22 on commit 0a5b452, doc/baseline_shares.rst). The share of a step
+2026-12-22 on commit 905ff9c, doc/baseline_shares.rst). The share of a step
 is its covariance with the held baseline over the variance of the held
 baseline.
 
 =========================================  ==========  =========
 Step                                       Sigma (mV)  Share (%)
 =========================================  ==========  =========
-vref, the CSA's input replica              3.08        19
-ota_n offset (pz - vref)                   1.38        4
-Iped through Rfb (pz_out - pz)             2.38        23
-Shaper (shaper_out - pz_out)               2.71        24
-Follower in track mode (out - shaper_out)  3.77        30
+vref, the CSA's input replica              0.69        0
+ota_n offset (pz - vref)                   0.89        -3
+Iped through Rfb (pz_out - pz)             1.29        3
+Shaper (shaper_out - pz_out)               2.37        34
+Follower in track mode (out - shaper_out)  3.92        65
 Pedestal of the hold                       0.01        0
-Held baseline                              6.47        100
+Held baseline                              4.63        100
 =========================================  ==========  =========
+
+The same record on commit 0a5b452, before the noise work and while each
+merged device of the extracted core drew one unit's mismatch, gave vref
+3.08 mV and a held baseline of 6.47 mV. Giving the merged devices mult
+equal to their M alone took the held baseline to 6.13 mV (plan review
+record, row 29); the rest of the change came with the circuits of the noise
+work. The follower and the shaper amplifier's offset now make up almost all
+of the baseline sigma. The kit gives the bias core's n+ diffusion resistor
+no mismatch term, so its share of the Iped step is not in these runs (Bias
+and injection cells, design notes).
 
 8.8 Hold delay scan
 -------------------
@@ -560,17 +571,13 @@ Magic decks and an LVS match of 268 devices (`make signoff` of
 11 Not met
 ==========
 
-The peaking time misses its window at the four crossings of the passives
-against the transistors: 2.10 us at ss, 1.71 V, -40 C with low passives,
-2.246 us at ff, 1.89 V, -40 C with low passives, 4.05 us at ff, 1.89 V,
-85 C with high passives and 3.78 us at ss, 1.71 V, 85 C with high passives.
-R C spans 0.71 to 1.37 times its typical value between them, 1.94 : 1
-against the 1.67 : 1 of the window, so no centring of tau0 holds both ends
-and a peaking trim is needed there.
+The peaking time misses its window at three of the four crossings of the
+passives against the transistors: 2.136 us at ss, 1.71 V, -40 C with low
+passives, 4.156 us at ff, 1.89 V, 85 C with high passives and 3.896 us at
+ss, 1.71 V, 85 C with high passives, while ff, 1.89 V, -40 C with low
+passives reads 2.266 us (`make crossings` on commit cd6960c). R C spans
+0.71 to 1.37 times its typical value between them, 1.94 : 1 against the
+1.67 : 1 of the window, so no centring of tau0 holds both ends and a
+peaking trim is needed there.
 
-At ff, 1.89 V, 85 C with high passives tau0 is 1.37 times typical, and the
-pole-zero tail 15 us after a 100 fC pulse lifts the next one by 1.0007 %
-(limit 1 %), while the output is 1.02 % from its baseline 20 us after
-300 fC (stretch limit 1 %).
-
-Both stand in signoff/pending with these reasons.
+This stands in signoff/pending with that reason.

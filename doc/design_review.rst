@@ -32,8 +32,9 @@ and the budgets.
      - serious
      - tau0 = 1.35 us, so C1 R1 = 4 C2 R2 = 2.7 us.
      - Row peaking_time at every corner in CI, and the crossings run
-       (doc/crossings.rst), where the four crossings of the passives
-       against the transistors miss and are listed in signoff/pending.
+       (doc/crossings.rst), where three of the four crossings of the
+       passives against the transistors miss (make crossings on commit
+       cd6960c) and are listed in signoff/pending.
    * - 2
      - A fixed hold_dly holds 3.5 % to 6.8 % below the moving peak.
      - serious
@@ -62,8 +63,8 @@ and the budgets.
        the fold headroom.
      - serious
      - Cf 0.6 pF, Cpz 3.6 pF, Cfb 2.4 pF, PZ gain 1.5.
-     - Row inl at every corner, and at the crossings (at most 0.41 %,
-       doc/crossings.rst).
+     - Row inl at every corner, and at the crossings (at most 0.17 %,
+       make crossings on commit cd6960c, doc/crossings.rst).
    * - 6
      - A single L = 20 um feedback device saturates near the 2 nA leakage.
      - serious
@@ -268,9 +269,11 @@ the rows that now cover them.
      - serious
      - The resistor unit is 83.9 kohm (tau0 = 1.23 us), which centres the
        peak at 3.64 us (ss_cold) and 2.34 us (ff_hot) with 3 % to each
-       limit (make signoff of 2026-12-22, extracted core). At the crossings R C spans 0.71 to 1.37 of typical, more than
-       the window holds, so the passive crossings are listed with their
-       figures.
+       limit (make signoff of 2026-12-22, extracted core). On the present
+       channel the peak is 3.62 us at ss_cold and 2.47 us at ff_hot (make
+       signoff on commit 905ff9c). At the crossings R C spans 0.71 to 1.37
+       of typical, more than the window holds, so the passive crossings
+       that miss are listed with their figures.
      - Row peaking_time at every corner in CI, and the crossings run.
    * - 18
      - At ff_hot the CSA output rests 0.448 V below vdd, where the PMOS
@@ -286,8 +289,9 @@ the rows that now cover them.
        ff_hot. The feedback replica was re-biased (eight stacks, 60 nA).
      - Rows inl, csa_loop_gain (at least 74 dB at 10 Hz) and pulse_pair
        (two 100 fC pulses 15 us apart, within 1 %) at every corner in CI.
-       INL is at most 0.17 % at the three corners and 0.41 % at the
-       crossings (make signoff and make crossings of 2026-12-22).
+       INL is at most 0.083 % at the three corners and 0.17 % at the
+       crossings (make signoff on commit 905ff9c and make crossings on
+       commit cd6960c).
    * - 19
      - The bodies of Mf and Mz sat on fbk and pz, 0.5 V above shift at full
        scale, so their source junctions were forward-biased (244 nA against

@@ -58,3 +58,29 @@ as an index of the variable, and the reading returned the device length with
 no error. The name is written {$device}. A string compared in an if was
 false even when both sides matched, so the bench keeps its guard as a vector
 flag.
+
+3 CPU cost of the benches added for the held output and the supplies
+====================================================================
+
+A CI machine may have only 2 cores, so each bench added for the held
+output, the detector return and power at every corner was timed alone, one
+ngspice thread, at tt (`/usr/bin/time` around
+`signoff sim signoff/umbcsa.toml BENCH --corner tt -j 1`, 2026-12-22, on
+commit cd6960c, with other runs loading the machine). signoff runs each at
+the three corners, so its CI cost is about three times the figure here.
+
+==========  ==================================================  =============
+Bench       What it runs                                        CPU at tt (s)
+==========  ==================================================  =============
+enc_held    a 12 us transient, then .noise at ch and at out     23.8
+supply      an 8 us transient of 100 fC, then ac at vdd_in      19.9
+            and at vdd
+power       a 6 us idle transient with the clock running        20.4
+bias_op     an operating point of the front end                 13.8
+==========  ==================================================  =============
+
+The locked power row runs the power bench at tt alone. Row power_max reads
+the same bench at every corner, so it adds its runs at ss_cold and ff_hot.
+enc_held and supply run at the three corners, and bias_op, which no row
+judges, too. Together they add about 3.6 CPU minutes to CI (three corners
+of enc_held, supply and bias_op and two of power, from the figures above).

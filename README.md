@@ -97,12 +97,10 @@ Liberty corners.
 
 At the crossings of process, supply, temperature and passives every row is
 met except the peaking time with the passives against the transistors
-(2.10 us to 4.05 us), which no centring of the time constant can hold, and
-at ff, 1.89 V, 85 C with high passives the pulse pair (1.0007 %) and the
-stretch return (1.02 %), where the slow time constant leaves the pole-zero
-tail above 1 % ([doc/crossings.rst](doc/crossings.rst), `make crossings` of
-2026-12-22 on the extracted core). Both stand in
-[signoff/pending](signoff/pending) with their reasons.
+(2.136 us to 4.156 us), which no centring of the time constant can hold
+([doc/crossings.rst](doc/crossings.rst), `make crossings` of 2026-12-22 on
+commit cd6960c, extracted core). It stands in
+[signoff/pending](signoff/pending) with its reason.
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
