@@ -17,7 +17,7 @@ rtesten test_source test_en 50
 .control
 set num_threads=1
 tran 5n 9u
-meas tran tpeak max_at v(out) from = 2.351u to = 9u
+meas tran tpeak max_at v(xch.xhold.ch) from = 2.351u to = 9u
 meas tran thold when v(hold) = 0.8 rise = 1
 meas tran held find v(out) at = 8.5u
 .endc

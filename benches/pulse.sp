@@ -12,7 +12,7 @@ set num_threads=1
 stop when time = 1u
 tran 5n 30u 0 10n
 meas tran level find v(vdd) at = 0.9u
-let count = 32
+let count = 30
 .include inc/hold_bits.inc
 resume
 let csa = v(xch.xfront.csa_out)

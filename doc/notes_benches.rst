@@ -12,8 +12,9 @@ which holds the supplies, the detector model and the stages that load the
 front end. The whole-channel benches share benches/inc/channel_bench.inc
 with the sequencer in d_cosim, the 10 MHz clock and reset through 50 ohm
 with 2 ns edges, and a schedule of events 15 us apart. The includes
-hold_count.inc, hold_bits.inc and held_value.inc find the peak in track
-mode, set hold_dly to the nearest count and read the held output.
+hold_count.inc, hold_bits.inc and held_value.inc find the peak of the
+hold capacitor in track mode, set hold_dly to the nearest count and read
+the held output.
 loop_gain.inc combines a voltage and a current injection at a 0 V probe into
 the return ratio.
 
@@ -58,6 +59,18 @@ as an index of the variable, and the reading returned the device length with
 no error. The name is written {$device}. A string compared in an if was
 false even when both sides matched, so the bench keeps its guard as a vector
 flag.
+
+Peak read after the follower. Once the follower's bandwidth was bounded
+by 6 pF at out (Sample-and-hold, design notes), the whole-channel benches
+still found the hold count from the peak of out in track mode. out follows
+the hold capacitor about 0.1 us late, so they held one to two clocks past
+the peak of the node that a hold freezes: 32, 38 and 26 at tt, ss_cold and
+ff_hot, where the hold delay scan of the test mode kept 30, 36 and 25, and
+each held signal read 0.34 % to 0.44 % below the scan's largest (records
+of `make records` on commit cd6960c). The benches and the inl bench now
+find the peak on the hold capacitor, xhold.ch, which gave count 30 and
+0.6713 mV/fC at tt against 0.6687 mV/fC before (`signoff sim` of the
+channel bench at tt).
 
 3 CPU cost of the benches added for the held output and the supplies
 ====================================================================
