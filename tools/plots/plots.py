@@ -4,6 +4,7 @@
 """Reads the pulse bench's runs in build/plots, the inl command logs of the last signoff run and the model records."""
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -50,7 +51,10 @@ def pulse():
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right", fontsize=7, ncol=2)
-    bottom.set_title("tt: 100 fC at 2.35 us tracked, at 17.35 us held with hold_dly 32", fontsize=9)
+    count = re.search(r"^let count = (\d+)$", (ROOT / "benches" / "pulse.sp").read_text(), re.M)
+    if count is None:
+        raise SystemExit("plots: benches/pulse.sp sets no hold count")
+    bottom.set_title(f"tt: 100 fC at 2.35 us tracked, at 17.35 us held with hold_dly {count[1]}", fontsize=9)
     figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(IMAGES / "pulse.png", dpi=90)
