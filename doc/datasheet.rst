@@ -269,11 +269,11 @@ The pole-zero residual 20 us after 300 fC is at most 0.17 % of the peak over
 -------------
 
 The crossings of process, supply, temperature and passives were run once
-outside CI (`make crossings` of 2026-12-22 on commit cd6960c, doc/crossings.rst).
+outside CI (`make crossings` of 2026-12-22 on commit ce0c029, doc/crossings.rst).
 Every row holds at every crossing but the peaking time, which misses its
 window at three of the four crossings of the passives against the
 transistors (2.136, 4.156 and 3.896 us). At ff, 1.89 V, 85 C with high
-passives, the slowest crossing, the pulse pair reads 0.29 % (limit 1 %),
+passives, the slowest crossing, the pulse pair reads 0.28 % (limit 1 %),
 the return 20 us after 300 fC 0.26 % (stretch limit 1 %) and the held ENC
 1304 e-. Section 11 gives the reasons for the misses.
 
@@ -575,7 +575,7 @@ The peaking time misses its window at three of the four crossings of the
 passives against the transistors: 2.136 us at ss, 1.71 V, -40 C with low
 passives, 4.156 us at ff, 1.89 V, 85 C with high passives and 3.896 us at
 ss, 1.71 V, 85 C with high passives, while ff, 1.89 V, -40 C with low
-passives reads 2.266 us (`make crossings` on commit cd6960c). R C spans
+passives reads 2.266 us (`make crossings` on commit ce0c029). R C spans
 0.71 to 1.37 times its typical value between them, 1.94 : 1 against the
 1.67 : 1 of the window, so no centring of tau0 holds both ends and a
 peaking trim is needed there.

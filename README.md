@@ -99,7 +99,7 @@ At the crossings of process, supply, temperature and passives every row is
 met except the peaking time with the passives against the transistors
 (2.136 us to 4.156 us), which no centring of the time constant can hold
 ([doc/crossings.rst](doc/crossings.rst), `make crossings` of 2026-12-22 on
-commit cd6960c, extracted core). It stands in
+commit ce0c029, extracted core). It stands in
 [signoff/pending](signoff/pending) with its reason.
 
 The model, its ENC against detector capacitance and the 662 keV line width
