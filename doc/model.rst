@@ -6,7 +6,7 @@ Model records
 =============
 
 This file is written by ``make model_records`` (tools/model_records.py) and is not edited by hand.
-The run behind every figure below is that command on commit 905ff9c of 2026-12-22. The model takes its
+The run behind every figure below is that command on commit ce0c029 of 2026-12-22. The model takes its
 parameters from the block runs of the model bench at each corner, with the csa core from its extracted
 layout and every other block from its schematic. Transistor figures come from the same run's whole
 channel (held signal) and from the enc bench at the capacitances named.
@@ -44,9 +44,9 @@ The model's held signal is read at the whole channel's hold instant at each corn
 ====================================  =====  =======  ======
 Figure                                tt     ss_cold  ff_hot
 ====================================  =====  =======  ======
-Held 100 fC signal, model (mV)        67.44  60.23    76.81 
-Held 100 fC signal, transistors (mV)  66.87  59.42    76.05 
-Difference (%)                        0.86   1.36     1.00  
+Held 100 fC signal, model (mV)        67.65  60.38    77.01 
+Held 100 fC signal, transistors (mV)  67.13  59.62    76.36 
+Difference (%)                        0.78   1.27     0.85  
 Peaking time, model (us)              3.06   3.65     2.50  
 ENC at 100 pF, model (e-)             1175   1075     1247  
 ENC at 100 pF, transistors (e-)       1171   1080     1242  
@@ -90,8 +90,8 @@ The model's linearity and the 662 keV line width of Ce:GAGG (57,000 photons/MeV,
 =============================================  ======  =======  ======
 Figure                                         tt      ss_cold  ff_hot
 =============================================  ======  =======  ======
-INL, 0 to 300 fC in 5 fC steps (%)             0.066   0.043    0.093 
-Gain at 100 fC (mV/fC)                         0.6744  0.6023   0.7681
+INL, 0 to 300 fC in 5 fC steps (%)             0.079   0.047    0.101 
+Gain at 100 fC (mV/fC)                         0.6765  0.6038   0.7701
 662 keV FWHM at 100 pF (%)                     2.019   2.017    2.020 
 ENC at out in track mode, enc_held bench (e-)  1160    1068     1230  
 ENC on CH to 10 GHz, enc_held bench (e-)       1194    1102     1265  
