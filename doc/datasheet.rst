@@ -115,8 +115,8 @@ ff_hot     ff, 1.89 V, 85 C, low RC      2.57 us             26
 
 The figure below shows the shaper output for 100 fC at the three corners,
 and at tt one event tracked and one held, with the CSA, pole-zero and held
-outputs and hold (pulse bench, `make plots` of 2026-12-22 on the tree of
-commit b7f1850, extracted csa core).
+outputs and hold (pulse bench, `make plots` of 2026-12-22 on the files of
+commit ce3c5cb, extracted csa core).
 
 .. image:: img/pulse.png
 
@@ -182,7 +182,7 @@ filter and its leakage path must return to vdd_in, not to vss. The
 detector's far plate then moves with the input, and 1 mV on vdd_in reads as
 at most 1.62 fC at the input between 1 kHz and 1 MHz (row
 vdd_in_rejection). Returned to vss, the same 100 pF detector reads vdd_in
-as about 145 fC per mV, so an ordinary regulator on vdd_in would then
+as about 147 fC per mV, so an ordinary regulator on vdd_in would then
 exceed the channel's own ENC several times over. vdd_in also sets the
 reference of the pole-zero stage, so the held output follows a slow drift
 of vdd_in by 0.96 mV per mV (section 8.1).
@@ -287,23 +287,23 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-22 on commit 905ff9c.
+model's figures of `make model_records` of 2026-12-22 on commit ce0c029.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
-Held 100 fC signal (mV)                  67.44    60.23    76.81
-Held 100 fC signal, transistors (mV)     66.87    59.42    76.05
-Conversion gain (mV/fC)                  0.674    0.602    0.768
+Held 100 fC signal (mV)                  67.65    60.38    77.01
+Held 100 fC signal, transistors (mV)     67.13    59.62    76.36
+Conversion gain (mV/fC)                  0.677    0.604    0.770
 Peaking time at the shaper (us)          3.06     3.65     2.50
-INL, 0 to 300 fC on a 5 fC grid (%)      0.066    0.043    0.093
+INL, 0 to 300 fC on a 5 fC grid (%)      0.079    0.047    0.101
 ENC at 100 pF (e-)                       1175     1075     1247
 ENC intercept, 0 to 200 pF (e-)          783      788      749
 ENC slope, 0 to 200 pF (e-/pF)           4.41     3.29     5.49
 662 keV FWHM at 100 pF (%)               2.019    2.017    2.020
 =======================================  =======  =======  =======
 
-The model's INL lies within 0.03 % of full scale of the transistors'
+The model's INL lies within 0.02 % of full scale of the transistors'
 (section 7), although it holds the shaper linear and takes the gain against
 charge from the pz current and the follower alone. Its fitted parameters
 are in doc/model.rst. The 662 keV line width of Ce:GAGG (57,000
@@ -318,7 +318,7 @@ leaves it unchanged to the printed digits.
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-22 on commit 905ff9c). The
+200 pF (points, `make model_records` of 2026-12-22 on commit ce0c029). The
 model lies within 1.1 % of the transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png
@@ -347,9 +347,11 @@ and the devices of the shaper amplifier (158 to 180 e- each).
 ===========
 
 The deviation of the held output from its fitted line is shown below, for
-the inl bench's seven charges of each corner in the run of section 4.1
-(points) and for the model on a 5 fC grid (dashed, `make model_records`).
-The transistors' INL is at most 0.083 % of full scale.
+the inl bench's seven charges of each corner (points, `signoff sim
+signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-22 on commit
+ce0c029, the same circuits and benches as the run of section 4.1) and for
+the model on a 5 fC grid (dashed, `make model_records`). The transistors'
+INL is at most 0.096 % of full scale.
 
 .. image:: img/linearity.png
 
@@ -370,31 +372,31 @@ follows it. vdd_in is therefore the detector's reference pin: the APD bias
 filter and the leakage path must return to vdd_in, as every bench models
 them. The detector's far plate then moves with the input, and 1 mV on vdd_in
 reads as the input charge given below (supply bench, worst over 1 kHz to
-1 MHz). Returned to vss, the same detector reads vdd_in as about 145 fC per
-mV near 90 kHz (supply record, section 2 of the records).
+1 MHz, in the run of section 4.1). Returned to vss, the same detector reads
+vdd_in as about 147 fC per mV near 90 kHz (supply record, section 2 of the
+records).
 
 =========  ===============  ===============  ===============  ===============
 Corner     vdd_in, on       vdd_in, on vss   vdd              Held-output
            vdd_in (fC/mV)   (fC/mV)          (fC/mV)          shift at DC
                                                               (mV/mV)
 =========  ===============  ===============  ===============  ===============
-tt         1.57             145              0.109            0.962
-ss_cold    1.76             145              0.133            0.965
-ff_hot     1.48             144              0.092            0.960
+tt         1.45             147              0.099            0.961
+ss_cold    1.62             148              0.104            0.963
+ff_hot     1.47             147              0.096            0.961
 =========  ===============  ===============  ===============  ===============
 
 With the detector on vdd_in the largest share comes from vref, which is
 drawn from vdd_in and is the reference of the pole-zero stage. The held
-output follows vdd_in by 0.96 mV per mV at DC and by 0.56 to 1.00 mV per mV
+output follows vdd_in by 0.96 mV per mV at DC and by 0.67 to 1.12 mV per mV
 at 100 kHz, and this shift does not decay, so a slow drift of vdd_in moves
 the held baseline. A sine of charge and a pulse are compared in these
 figures: the ac output per mV is divided by the peak of out per fC of a
 100 fC pulse. The vss-return figure is the charge that flows into the input
-(100.7 fC per mV at tt, the 100 pF detector on 1 mV) times 1.44, the gain of
-the CR-RC2 chain for a sine near its centre frequency over its gain for the
-peak of a pulse. The figures on vdd_in and vdd come from
-`signoff sim signoff/umbcsa.toml supply` of 2026-12-22 on commit 5237420,
-and the vss return from the supply record.
+(100.8 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
+hand figure) times 1.46, the gain of the CR-RC2 chain for a sine near its
+centre frequency over its gain for the peak of a pulse. The vss return and
+the shifts come from the supply record.
 
 8.2 Detector leakage
 --------------------

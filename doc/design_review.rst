@@ -467,9 +467,24 @@ row says otherwise. The figures after the fix come from `make signoff` of
      - moderate
      - The held output follows vdd_in by 0.96 mV per mV at DC and by 0.67
        to 1.12 mV per mV at 100 kHz, given in the datasheet beside the
-       charge per mV. The charge that flows with a vss return is 100.7 fC
-       per mV at tt, and the rest of the 145 is the referral: near its
-       centre frequency the CR-RC2 chain passes a sine with 1.44 times its
-       gain for the peak of a pulse.
+       charge per mV. The charge that flows with a vss return is 100.8 fC
+       per mV at tt, and the rest of the 147 fC per mV that the channel
+       now reads is the referral: near its centre frequency the CR-RC2
+       chain passes a sine with 1.46 times its gain for the peak of a
+       pulse (supply record, make records on commit ce0c029).
      - The supply bench at every corner in CI and the supply record.
 
+   * - 34
+     - Found by the hold delay scan record after the noise work: once 6 pF
+       at out bounded the follower's bandwidth, out followed the hold
+       capacitor about 0.1 us late, and the whole-channel benches, which
+       found the hold count from the peak of out, held one to two clocks
+       past the peak of the node that a hold freezes (32, 38 and 26
+       against the scan's 30, 36 and 25), 0.34 % to 0.44 % below the
+       largest held signal (make records on commit cd6960c).
+     - moderate
+     - The benches and the inl bench find the peak on the hold capacitor
+       (Benches, design notes, section 2). The scan and the benches now
+       keep the count given in datasheet section 8.8.
+     - Rows function_typical, function_corners, inl, test_mode and
+       pulse_pair in CI, and the hold delay scan record.

@@ -72,8 +72,10 @@ noise.sp         input-referred noise at 20, 100 and 200 pF, without shot noise
 channel.sp       held 100 fC signal and hold instant of the whole channel
 ===============  ===========================================================
 
-The front is fitted to the pz charge against time, whose residual is below
-0.6 % of the charge at the three corners. The pole-zero stage is fitted from
+The front is fitted to the pz charge against time. Its largest residual
+is 0.92 % to 1.14 % of the input charge at the three corners, about 0.2 %
+of the pz charge, which is six times larger (front_fit_residual_pct of
+`make model_records` on commit ce0c029). The pole-zero stage is fitted from
 100 Hz to 1 MHz and the shaper from 100 Hz to 500 kHz. Their largest
 residuals in that band lie near its top, where the Sallen-Key feedthrough
 sets in (section 3 gives the shaper's). Before the noise work both fits lay
@@ -83,25 +85,26 @@ within 1.7 % from 100 Hz to 200 kHz, and that band was not read again.
 ==========
 
 The table below compares the model with the transistors in the model
-bench, `signoff sim signoff/umbcsa.toml model --corner tt,ss_cold,ff_hot
--j 2` on the committed tree of 2026-12-22, with the csa core from its
-extracted layout. The ENC and INL of the transistors come from the enc and
-inl benches of the same tree.
+bench, from `make model_records` of 2026-12-22 on commit ce0c029 (doc/model.rst),
+which runs `signoff sim signoff/umbcsa.toml model --corner tt,ss_cold,ff_hot`
+with the csa core from its extracted layout. The ENC and INL of the
+transistors come from the enc and inl benches of `make crossings` on the
+same commit.
 
 ===================================  =======  =======  =======
 Figure                               tt       ss_cold  ff_hot
 ===================================  =======  =======  =======
-Held 100 fC, model (mV)              67.48    60.18    76.75
-Held 100 fC, transistors (mV)        66.94    59.53    76.08
-Difference (%)                       0.80     1.09     0.87
-ENC at 100 pF, model (e-)            1179     1080     1251
-ENC at 100 pF, enc bench (e-)        1174     1082     1246
-INL, model (%)                       0.092    0.059    0.111
-INL, inl bench (%)                   0.079    0.051    0.112
-Shaper fit, largest residual (%)     18.9     31.3     10.0
+Held 100 fC, model (mV)              67.65    60.38    77.01
+Held 100 fC, transistors (mV)        67.13    59.62    76.36
+Difference (%)                       0.78     1.27     0.85
+ENC at 100 pF, model (e-)            1175     1075     1247
+ENC at 100 pF, enc bench (e-)        1171     1080     1242
+INL, model (%)                       0.079    0.047    0.101
+INL, inl bench (%)                   0.063    0.035    0.096
+Shaper fit, largest residual (%)     20.1     32.8     10.9
 ===================================  =======  =======  =======
 
-The model lies within 1.1 % of the transistors at every corner, and its
+The model lies within 1.3 % of the transistors at every corner, and its
 ENC within 0.5 % of the enc bench. The shaper's fit leaves its largest
 residual at the top of its band (section 4). The model's INL lies within
 0.02 % of full scale of the transistors'. It holds the shaper linear and

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # plots.py  writes the datasheet's PNG plots
 # ------------------------------------------------------------------
-"""Reads the pulse bench's runs in build/plots, the inl command logs of the last signoff run and the model records."""
+"""Reads the pulse bench's runs in build/plots, the inl command logs in build/signoff/umbcsa (of the last signoff run, or of signoff sim of inl with --out there) and the model records."""
 
 import pathlib
 import re
@@ -91,7 +91,7 @@ def linearity():
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("charge (fC)")
     axis.set_ylabel("deviation from the fitted line (% of full scale)")
-    axis.set_title("Held output against charge: inl bench of the last signoff run (points) and model records (dashed)", fontsize=9)
+    axis.set_title("Held output against charge: inl bench (points) and model records (dashed)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.text(0.99, 0.005, NOTE, ha="right", fontsize=6, color="grey")
     figure.tight_layout()
