@@ -99,18 +99,19 @@ First start after reset         fifth edge after rst_n rises
 ==============================  ============================================
 
 The hold delay that meets the peak moves with the corner and with
-temperature. The whole-channel benches find the peak in track mode and hold
-at the nearest count, which gave the counts below (channel bench, `make
-signoff` of 2026-12-22 on commit 905ff9c). The peak moves by 0.11 us from
--40 to 85 C at tt (temperature record, section 8.5), so a count of 30
-serves the whole temperature range at typical process.
+temperature. The whole-channel benches find the peak of the hold capacitor
+in track mode and hold at the nearest count, which gave the counts below
+(channel bench, in the run of section 4.1). The peak at the shaper moves by
+0.24 us from -40 to 85 C at tt (temperature record, section 8.5), about one
+clock period either side of 27 C, and the hold delay scan at tt shows that
+one count from the best costs 0.05 % to 0.30 % of the signal (section 8.8).
 
 =========  ============================  ==================  ==========
 Corner     Conditions                    Peak after charge   hold_dly
 =========  ============================  ==================  ==========
-tt         tt, 1.80 V, 27 C              3.15 us             32
-ss_cold    ss, 1.71 V, -40 C, high RC    3.76 us             38
-ff_hot     ff, 1.89 V, 85 C, low RC      2.57 us             26
+tt         tt, 1.80 V, 27 C              3.04 us             30
+ss_cold    ss, 1.71 V, -40 C, high RC    3.63 us             36
+ff_hot     ff, 1.89 V, 85 C, low RC      2.47 us             25
 =========  ============================  ==================  ==========
 
 The figure below shows the shaper output for 100 fC at the three corners,
@@ -121,18 +122,16 @@ commit ce3c5cb, extracted csa core).
 .. image:: img/pulse.png
 
 A charge that arrives anywhere within the 100 ns of its counting clock
-period is held within 0.08 % of the same value at ff_hot, where the pulse
+period is held within 0.05 % of the same value at ff_hot, where the pulse
 is fastest (clock-phase record, section 8.4).
 
 On a tester, hold_dly is set for each die by running the test mode at each
 count near the peak and keeping the count of the largest held signal. That
-scan keeps the table's count at tt and one count less at ss_cold and
-ff_hot, where the tracked peak lies just past the middle of a clock period,
-and the count that it keeps holds within 0.06 % of the table's (hold delay
-scan, section 8.8). In a self-triggered system trig follows the charge, and
-the counting edge comes 0.29 us after trig, so the count that meets the
-peak is three less than in the table. A discriminator delay then moves the
-hold past the peak, and 0.5 us of delay costs 3.7 % of the signal at tt
+scan keeps the table's count at every corner (hold delay scan, section
+8.8). In a self-triggered system trig follows the charge, and the counting
+edge comes 0.29 us after trig, so the count that meets the peak is two
+less than in the table (28 at tt). A discriminator delay then moves the
+hold past the peak, and 0.5 us of delay costs 4.5 % of the signal at tt
 (trigger delay record, section 8.9).
 
 3.2 Test mode
@@ -167,9 +166,9 @@ rst_n rises. From power-up with every input unknown, inj and hold are never
 unknown once reset has been asserted (reset test, section 9).
 
 After a 100 us supply ramp the bias cell starts within 10 us. The channel
-input settles within 1 % 0.94 ms after the end of the ramp at tt, 1.27 ms
-at ss_cold and 0.70 ms at ff_hot, and the shaper output within 1 mV after
-1.33 ms, 1.67 ms and 1.07 ms (power-up record, section 8.6). The detector,
+input settles within 1 % 1.54 ms after the end of the ramp at tt, 1.73 ms
+at ss_cold and 1.31 ms at ff_hot, and the shaper output within 1 mV after
+2.22 ms, 2.10 ms and 2.11 ms (power-up record, section 8.6). The detector,
 returned to vdd_in, lifts the input with the ramp, and until Mf has pulled
 the input down to its level the CSA output sits at the bottom rail.
 
@@ -359,10 +358,9 @@ INL is at most 0.096 % of full scale.
 ==========================
 
 The records below were run outside CI by `make records` (doc/records.rst,
-on commit 4d5d93a of 2026-12-22, the supply record on commit 2d3312b and
-the hold delay scan and trigger delay on commit c0c6de6),
-`make model_records` and `make baseline_shares`. Each section names its run, and every run of them ended
-normally.
+every record on commit ce0c029 of 2026-12-22), `make model_records` and
+`make baseline_shares`. Each section names its run, and every run of them
+ended normally.
 
 8.1 Supply rejection
 --------------------
@@ -401,50 +399,53 @@ the shifts come from the supply record.
 8.2 Detector leakage
 --------------------
 
-From 0 to 5 nA of leakage the conversion gain moves by at most 0.3 % and
+From 0 to 5 nA of leakage the conversion gain moves by at most 0.21 % and
 the held baseline by 2.6 to 3.1 mV per nA at the three corners (leakage
-record, `make records` of 2026-12-22).
+record). The hold count stays at 30, 36 and 25.
 
 8.3 Overload
 ------------
 
 After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
-after 61.4 us at tt, 59.6 us at ss_cold and 60.3 us at ff_hot. A 100 fC
-pulse held 20 us after the overload reads up to 2.2 % high, 40 us after it
-up to 1.9 % low and 80 us after it within 0.51 % (overload record, `make
-records` of 2026-12-22).
+after 21.8 us at tt, 21.8 us at ss_cold and 20.9 us at ff_hot, with an
+undershoot of at most 0.22 % of the 100 fC peak. A 100 fC pulse held 20 us
+after the overload reads up to 0.93 % high, and 40 us and 80 us after it
+within 0.17 % (overload record).
 
 8.4 Clock phase
 ---------------
 
 At ff_hot, a charge that arrives 0, 25, 50 or 75 ns after its counting
-clock edge is held at 68.695 to 68.748 mV, a spread of 0.08 % of the
-signal (clock-phase record, `make records` of 2026-12-22).
+clock edge is held at 76.310 to 76.349 mV, a spread of 0.05 % of the
+signal (clock-phase record).
 
 8.5 Temperature
 ---------------
 
 The table below gives the figures at tt process, 1.80 V and typical
-passives (temperature record, `make records` of 2026-12-22).
+passives (temperature record). The peaking time is read at the shaper
+output, the gain is the channel bench's held 100 fC.
 
 ===========  ================  ==================  ========
 Temperature  Peaking time      Conversion gain     ENC
 ===========  ================  ==================  ========
--40 C        2.916 us          0.6073 mV/fC        1326 e-
-0 C          2.941 us          0.6075 mV/fC        1402 e-
-27 C         2.961 us          0.6082 mV/fC        1448 e-
-55 C         2.990 us          0.6087 mV/fC        1492 e-
-85 C         3.026 us          0.6091 mV/fC        1534 e-
+-40 C        2.910 us          0.6702 mV/fC        1044 e-
+0 C          2.981 us          0.6708 mV/fC        1122 e-
+27 C         3.030 us          0.6713 mV/fC        1171 e-
+55 C         3.086 us          0.6719 mV/fC        1218 e-
+85 C         3.146 us          0.6723 mV/fC        1264 e-
 ===========  ================  ==================  ========
 
 8.6 Power-up
 ------------
 
-After a 100 us supply ramp the channel input settles within 1 % 0.94 ms
-after the ramp at tt, 1.27 ms at ss_cold and 0.70 ms at ff_hot, and the
-shaper output within 1 mV after 1.33 ms, 1.67 ms and 1.07 ms (power-up
-record, `make records` of 2026-12-22). With the detector returned to vss
-these were 0.44, 0.63 and 0.17 ms and 0.83, 1.02 and 0.62 ms.
+After a 100 us supply ramp the channel input settles within 1 % 1.54 ms
+after the ramp at tt, 1.73 ms at ss_cold and 1.31 ms at ff_hot, and the
+shaper output within 1 mV after 2.22 ms, 2.10 ms and 2.11 ms (power-up
+record). The record on commit 4d5d93a, before the noise work and with the
+detector on vdd_in, gave 0.94, 1.27 and 0.70 ms for the input, and an
+earlier record with the detector on vss 0.44, 0.63 and 0.17 ms. No run has
+split the later rise among the circuits of the noise work.
 
 8.7 Baseline mismatch
 ---------------------
@@ -482,43 +483,43 @@ and injection cells, design notes).
 
 The test mode was run from rest at each hold_dly from four below to four
 above the channel bench's count, one run each, and the count of the
-largest held test signal was kept (hold delay scan record, `make
-records-hold_scan` of 2026-12-22 on commit c0c6de6). The table below gives
-the result, with the peak of the scan from a parabola through the largest
-signal and its neighbours, timed from the counting edge.
+largest held test signal was kept (hold delay scan record). The table
+below gives the result, with the peak of the scan from a parabola through
+the largest signal and its neighbours, and the channel bench's tracked
+peak of the hold capacitor, both timed from the counting edge.
 
-=========  =============  ============  ==========  ============  =============
-Corner     Bench count    Tracked peak  Scan count  Scan peak     Loss at bench
-                                                                  count
-=========  =============  ============  ==========  ============  =============
-tt         30             2.976 us      30          2.964 us      0
-ss_cold    37             3.656 us      36          3.646 us      0.008 %
-ff_hot     24             2.352 us      23          2.339 us      0.053 %
-=========  =============  ============  ==========  ============  =============
+=========  =============  ============  ==========  ============
+Corner     Bench count    Tracked peak  Scan count  Scan peak
+=========  =============  ============  ==========  ============
+tt         30             3.042 us      30          3.036 us
+ss_cold    36             3.626 us      36          3.624 us
+ff_hot     25             2.471 us      25          2.467 us
+=========  =============  ============  ==========  ============
 
-The held test signal peaks 10 to 13 ns earlier than the channel bench's
-tracked output at every corner, so the scan keeps one count less wherever
-the tracked peak lies just past the middle of a clock period. Either count
-holds the signal within 0.06 % of the other.
+The scan keeps the channel bench's count at every corner, and its peak
+lies 2 to 6 ns before the bench's. One count either side of it holds 0.05 %
+to 0.44 % less, and two counts 0.34 % to 1.34 % less. Before the benches read
+the peak on the hold capacitor they read it on out, which the follower's
+bounded bandwidth delays by about 0.1 us, and they kept 32, 38 and 26, one
+to two counts late (Benches, design notes, section 2).
 
 8.9 Trigger delay
 -----------------
 
 At tt the whole channel held 100 fC with trig raised 0 to 0.5 us after the
-charge, with hold_dly set to 27, the count that meets the tracked peak for
-a trig at the charge (trigger delay record, `make records-trig_delay` of
-2026-12-22 on commit c0c6de6). The held signal is given below in % of its
-value at zero delay.
+charge, with hold_dly set to 28, the count that meets the tracked peak for
+a trig at the charge (trigger delay record). The held signal is given below
+in % of its value at zero delay.
 
 ==========  =================  ================  ==================
 Delay (us)  Hold after charge  Held signal (mV)  Of zero delay (%)
 ==========  =================  ================  ==================
-0           2.993 us           60.827            100.0
-0.1         3.093 us           60.692            99.78
-0.2         3.193 us           60.389            99.28
-0.3         3.293 us           59.930            98.53
-0.4         3.393 us           59.329            97.54
-0.5         3.493 us           58.600            96.34
+0           3.093 us           67.098            100.0
+0.1         3.193 us           66.872            99.66
+0.2         3.293 us           66.442            99.02
+0.3         3.393 us           65.825            98.10
+0.4         3.493 us           65.036            96.93
+0.5         3.593 us           64.094            95.52
 ==========  =================  ================  ==================
 
 A system whose discriminator delay is known can subtract it from hold_dly

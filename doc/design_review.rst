@@ -357,11 +357,13 @@ the rows that now cover them.
        at the top while the detector charges through Mf.
      - minor
      - No requirement covers it. With the output headroom of row 18 the
-       input settles within 1 % 0.44 ms after the ramp at tt (powerup
-       bench, extracted core, 2026-12-22), and the README and the CSA notes
-       give that time.
+       input settled within 1 % 0.44 ms after the ramp at tt (powerup
+       bench, extracted core, detector on vss, 2026-12-22). On the present
+       channel, with the detector on vdd_in, it settles after 1.54 ms at tt
+       (power-up record, make records on commit ce0c029), and the
+       datasheet and the CSA notes give that time.
      - The powerup bench, judged by no row, and the power-up record at the
-       three corners (0.17 to 0.63 ms for the input, doc/records.rst).
+       three corners (1.31 to 1.73 ms for the input, doc/records.rst).
 
 5 Review of the built channel
 =============================
