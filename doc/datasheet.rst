@@ -192,8 +192,9 @@ of vdd_in by 0.96 mV per mV (section 8.1).
 4.1 Rows of the specification
 -----------------------------
 
-The table below gives the figures of the run `make signoff` of 2026-12-22
-(signoff 1.6c, commit 905ff9c) at the three corners. The external charge is
+The table below gives the figures of the signoff runs of a clean-clone CI
+(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit a8856fc
+(signoff 1.6c) at the three corners. The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
 90 ns decay. The core alone is the drawn csa cell in its own configuration,
@@ -205,12 +206,12 @@ Figure                                  Limit             tt       ss_cold  ff_h
 ENC at 100 pF, 2 nA (e- rms)            at most 2500      1171     1080     1242
 ENC at 100 pF, stretch (e- rms)         at most 1800      1171     1080     1242
 Peaking time (us)                       2.25 to 3.75      3.03     3.62     2.47
-INL, 0 to 300 fC, held (% of FS)        at most 2         0.038    0.025    0.083
+INL, 0 to 300 fC, held (% of FS)        at most 2         0.063    0.035    0.096
 CSA loop phase margin, channel (deg)    at least 60       92.3     92.3     92.3
 CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
-Test mode against Cinj x step (%)       at most 3         0.028    0.095    0.003
+Test mode against Cinj x step (%)       at most 3         0.010    0.103    0.018
 Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.10     0.11
-Conversion gain, held (mV/fC)           0.3 to 2.5        0.669    0.594    0.760
+Conversion gain, held (mV/fC)           0.3 to 2.5        0.671    0.596    0.764
 PZ stage loop phase margin (deg)        at least 45       71.4     79.3     63.3
 Shaper loop phase margin (deg)          at least 45       73.6     76.8     70.7
 Bias start-up (us)                      at most 50        3.1      3.2      2.9
@@ -221,8 +222,8 @@ the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
 the power at tt is 0.879 mW (limit 1.2 mW), in the same run.
 
 The model's held 100 fC signal, read at the whole channel's hold instant,
-agrees with the transistors' within 0.86 % at tt, 1.36 % at ss_cold and
-1.00 % at ff_hot (limit 3 %, model bench, same run). The model is described
+agrees with the transistors' within 0.78 % at tt, 1.27 % at ss_cold and
+0.85 % at ff_hot (limit 3 %, model bench, same run). The model is described
 in section 5.
 
 4.2 Rows of the project
@@ -247,7 +248,7 @@ during the guard, 300 fC (%)
 Plate return from 1.5 V (us)                   at most 200       109      134      79
 Plate return from 0.5 V (us)                   at least 20       43.5     51.7     32.7
 CSA loop gain at 10 Hz (dB)                    at least 74       81.3     81.3     79.5
-Second of two 100 fC pulses 15 us apart (%)    at most 1         0.16     0.18     0.11
+Second of two 100 fC pulses 15 us apart (%)    at most 1         0.15     0.17     0.11
 ota_n least Vds - Vdsat (mV)                   at least 50       226      208      245
 ota_p least Vds - Vdsat (mV)                   at least 50       343      223      405
 =============================================  ================  =======  =======  =======

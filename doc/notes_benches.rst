@@ -94,6 +94,8 @@ bias_op     an operating point of the front end                 13.8
 
 The locked power row runs the power bench at tt alone. Row power_max reads
 the same bench at every corner, so it adds its runs at ss_cold and ff_hot.
-enc_held and supply run at the three corners, and bias_op, which no row
-judges, too. Together they add about 3.6 CPU minutes to CI (three corners
-of enc_held, supply and bias_op and two of power, from the figures above).
+enc_held and supply run at the three corners. bias_op, which no row
+judges, is not run by `signoff run` (its note lists it with powerup and
+pulse), so it costs CI nothing. Together the others add about 2.9 CPU
+minutes to CI (three corners of enc_held and supply and two of power, from
+the figures above).

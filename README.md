@@ -32,9 +32,10 @@ SystemVerilog sequencer runs the hold and the test mode.
 
 ## Results
 
-The table below gives the figures of the run `make signoff` of 2026-12-22
-on commit 905ff9c (signoff 1.6c), which ran `signoff run` on
-signoff/csa.toml and signoff/umbcsa.toml, and both ended in SIGNOFF PASS.
+The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
+which ends in `make test`) of 2026-12-22 on commit a8856fc (signoff 1.6c),
+which ran `signoff run` on signoff/csa.toml and signoff/umbcsa.toml, and
+both ended in SIGNOFF PASS.
 In the channel the charge amplifier core (csa) is simulated from its
 extracted layout (capacitance only), and every other block from its
 schematic netlist. Every bench models the detector returned to vdd_in. Each
@@ -47,14 +48,14 @@ figure is the bench's worst at the corner named. The corners are tt
 | ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1171 | 1080 | 1242 | met |
 | ENC, stretch | at most 1800 e- | 1171 | 1080 | 1242 | met |
 | Peaking time | 2.25 to 3.75 us | 3.03 | 3.62 | 2.47 | met |
-| INL, 0 to 300 fC, held | at most 2 % | 0.038 | 0.025 | 0.083 | met |
+| INL, 0 to 300 fC, held | at most 2 % | 0.063 | 0.035 | 0.096 | met |
 | CSA loop phase margin, channel | at least 60 deg | 92.3 | 92.3 | 92.3 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
 | Baseline sigma, 30 samples | at most 25 mV | 4.63 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.028 | 0.095 | 0.003 | met |
+| Test mode against external charge | at most 3 % | 0.010 | 0.103 | 0.018 | met |
 | Power | at most 1.2 mW | 0.879 | | | met (tt) |
 | Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.10 | 0.11 | met |
-| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.669 | 0.594 | 0.760 | met |
+| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.671 | 0.596 | 0.764 | met |
 | PZ stage loop phase margin | at least 45 deg | 71.4 | 79.3 | 63.3 | met |
 | Shaper loop phase margin | at least 45 deg | 73.6 | 76.8 | 70.7 | met |
 | Bias start-up, ramp and zero-current | at most 50 us | 3.1 | 3.2 | 2.9 | met |
@@ -64,13 +65,13 @@ figure is the bench's worst at the corner named. The corners are tt
 | Plate return from 1.5 V | at most 200 us | 109 | 134 | 79 | met |
 | Plate return from 0.5 V | at least 20 us | 43.5 | 51.7 | 32.7 | met |
 | CSA loop gain at 10 Hz | at least 74 dB | 81.3 | 81.3 | 79.5 | met |
-| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.16 | 0.18 | 0.11 | met |
+| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.15 | 0.17 | 0.11 | met |
 | Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.17 | | | met (tt) |
 | ota_n least Vds - Vdsat | at least 50 mV | 226 | 208 | 245 | met |
 | ota_p least Vds - Vdsat | at least 50 mV | 343 | 223 | 405 | met |
 | Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.45 | 1.62 | 1.47 | met |
 | Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.099 | 0.104 | 0.096 | met |
-| Model against transistors, held 100 fC | at most 3 % | 0.86 | 1.36 | 1.00 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.78 | 1.27 | 0.85 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
@@ -140,6 +141,12 @@ The second builds everything from source, runs the pytest suite and then
 make test
 ```
 
+CI runs `bash .ci/run`, which installs what the project uses and then calls
+`make test`. A clean-clone CI of commit a8856fc (empty HOME, `CI=true`,
+2026-12-22) took 14.1 minutes wall on 8 cores and 72.5 CPU minutes (user
+71.1 plus sys 1.4, measured with `time`), against a budget of 150 CPU
+minutes, which holds a CI machine of 2 cores to about 75 minutes.
+
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
 compiles the sequencer for d_cosim, `make flow` runs it through the
 OpenROAD flow in build/flow (under 2 minutes), `make layout` draws the csa
@@ -151,12 +158,12 @@ The records run outside CI, and each writes its own document:
 
 | Target | Writes | Run time on 8 cores |
 |---|---|---|
-| `make crossings` | doc/crossings.rst | about 15 minutes |
-| `make records` | doc/records.rst | about 54 minutes (2 runs at once) |
+| `make crossings` | doc/crossings.rst | about 23 minutes (127 CPU minutes) |
+| `make records` | doc/records.rst | about 44 minutes (2 runs at once, 81 CPU minutes) |
 | `make records-supply` | supply rejection, both detector returns, in doc/records.rst | about 1 minute |
 | `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
 | `make records-trig_delay` | held signal against the trigger delay, in doc/records.rst | about 5.5 minutes |
-| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | about 6 minutes |
+| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | about 4.5 minutes |
 | `make baseline_shares` | doc/baseline_shares.rst | about 3 minutes |
 | `make plots` | doc/img/pulse.png, doc/img/linearity.png (after a signoff run and model_records) | about 1 minute |
 
