@@ -20,7 +20,6 @@ let latency = 0
 stop when time = 9.5u
 tran 5n 54u
 meas tran level find v(vdd) at = 1u
-let track = v(xch.xhold.ch)
 .include inc/hold_count.inc
 resume
 

@@ -12,6 +12,8 @@ set num_threads=1
 stop when time = 1u
 tran 5n 30u 0 10n
 meas tran level find v(vdd) at = 0.9u
+* the count that the channel bench finds at tt (datasheet, section 3.1);
+* tools/plots/plots.py reads it for the plot's title
 let count = 30
 .include inc/hold_bits.inc
 resume

@@ -39,7 +39,6 @@ meas tran vtest_level find v(vtest) at = 9u
 let step = vtest_level - plate
 let amplitude = cinj * step / 10n
 alter @iq2[pulse] = [ 0 $&amplitude 32.351u 1n 1n 9n 1 ]
-let track = v(xch.xhold.ch)
 .include inc/hold_count.inc
 resume
 

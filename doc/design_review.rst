@@ -360,8 +360,8 @@ the rows that now cover them.
        input settled within 1 % 0.44 ms after the ramp at tt (powerup
        bench, extracted core, detector on vss, 2026-12-22). On the present
        channel, with the detector on vdd_in, it settles after 1.54 ms at tt
-       (power-up record, make records on commit ce0c029), and the
-       datasheet and the CSA notes give that time.
+       (power-up record, make records on commit ce0c029, extracted core),
+       and the datasheet and the CSA notes give that time.
      - The powerup bench, judged by no row, and the power-up record at the
        three corners (1.31 to 1.73 ms for the input, doc/records.rst).
 
@@ -477,7 +477,8 @@ row says otherwise. The figures after the fix come from `make signoff` of
        per mV at tt, and the rest of the 147 fC per mV that the channel
        now reads is the referral: near its centre frequency the CR-RC2
        chain passes a sine with 1.46 times its gain for the peak of a
-       pulse (supply record, make records on commit ce0c029).
+       pulse (supply record, make records on commit ce0c029, extracted
+       core, other blocks from their schematics).
      - The supply bench at every corner in CI and the supply record.
 
    * - 34
@@ -487,7 +488,8 @@ row says otherwise. The figures after the fix come from `make signoff` of
        found the hold count from the peak of out, held one to two clocks
        past the peak of the node that a hold freezes (32, 38 and 26
        against the scan's 30, 36 and 25), 0.34 % to 0.44 % below the
-       largest held signal (make records on commit cd6960c).
+       largest held signal (make records on commit cd6960c, extracted
+       core, other blocks from their schematics).
      - moderate
      - The benches and the inl bench find the peak on the hold capacitor
        (Benches, design notes, section 2). The scan and the benches now

@@ -67,10 +67,12 @@ the hold capacitor about 0.1 us late, so they held one to two clocks past
 the peak of the node that a hold freezes: 32, 38 and 26 at tt, ss_cold and
 ff_hot, where the hold delay scan of the test mode kept 30, 36 and 25, and
 each held signal read 0.34 % to 0.44 % below the scan's largest (records
-of `make records` on commit cd6960c). The benches and the inl bench now
-find the peak on the hold capacitor, xhold.ch, which gave count 30 and
-0.6713 mV/fC at tt against 0.6687 mV/fC before (`signoff sim` of the
-channel bench at tt).
+of `make records` on commit cd6960c, csa core extracted, every other block
+from its schematic). The benches and the inl bench now find the peak on
+the hold capacitor, xhold.ch, which hold_count.inc reads for every deck
+that includes it. That gave count 30 and 0.6713 mV/fC at tt against
+0.6687 mV/fC before (`signoff sim` of the channel bench at tt, same
+netlists).
 
 3 CPU cost of the benches added for the held output and the supplies
 ====================================================================

@@ -21,7 +21,6 @@ stop when time = 9.5u
 tran 5n 54u
 meas tran level find v(vdd) at = 1u
 meas tran input_v avg v(in) from = 1.5u to = 2.3u
-let track = v(xch.xhold.ch)
 .include ../inc/hold_count.inc
 resume
 
