@@ -193,7 +193,7 @@ of vdd_in by 0.96 mV per mV (section 8.1).
 -----------------------------
 
 The table below gives the figures of the signoff runs of a clean-clone CI
-(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit a8856fc
+(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit 3e19019
 (signoff 1.6c) at the three corners. The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a

@@ -460,8 +460,8 @@ row says otherwise. The figures after the fix come from `make signoff` of
        below 0.11 % (both benches at the three corners before and after
        the change). The CI time is measured on a clean clone and
        recorded in the README, against a budget of 150 CPU minutes: a
-       clean-clone CI of commit a8856fc took 72.5 CPU minutes (user plus
-       sys) and 14.1 minutes wall on 8 cores, with the supply, held ENC
+       clean-clone CI of commit 3e19019 took 70.5 CPU minutes (user plus
+       sys) and 14.5 minutes wall on 8 cores, with the supply, held ENC
        and power rows in it. The 186 CPU minutes of the review were not
        run again.
      - The CPU time of each clean-clone CI, in the README.

@@ -33,7 +33,7 @@ SystemVerilog sequencer runs the hold and the test mode.
 ## Results
 
 The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
-which ends in `make test`) of 2026-12-22 on commit a8856fc (signoff 1.6c),
+which ends in `make test`) of 2026-12-22 on commit 3e19019 (signoff 1.6c),
 which ran `signoff run` on signoff/csa.toml and signoff/umbcsa.toml, and
 both ended in SIGNOFF PASS.
 In the channel the charge amplifier core (csa) is simulated from its
@@ -142,9 +142,9 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what the project uses and then calls
-`make test`. A clean-clone CI of commit a8856fc (empty HOME, `CI=true`,
-2026-12-22) took 14.1 minutes wall on 8 cores and 72.5 CPU minutes (user
-71.1 plus sys 1.4, measured with `time`), against a budget of 150 CPU
+`make test`. A clean-clone CI of commit 3e19019 (empty HOME, `CI=true`,
+2026-12-22) took 14.5 minutes wall on 8 cores and 70.5 CPU minutes (user
+69.0 plus sys 1.5, measured with `time`), against a budget of 150 CPU
 minutes, which holds a CI machine of 2 cores to about 75 minutes.
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
