@@ -349,7 +349,8 @@ and the devices of the shaper amplifier (158 to 180 e- each).
 The deviation of the held output from its fitted line is shown below, for
 the inl bench's seven charges of each corner (points, `signoff sim
 signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-22 on commit
-ce0c029, the same circuits and benches as the run of section 4.1) and for
+ce0c029, the same circuits as the run of section 4.1, which gave the same
+INL to the printed digits) and for
 the model on a 5 fC grid (dashed, `make model_records`). The transistors'
 INL is at most 0.096 % of full scale.
 
