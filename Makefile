@@ -12,7 +12,7 @@ CONFIG   := signoff/umbcsa.toml
 # python3 is externally managed; the folder is absent elsewhere
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias
+CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias ped_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RECORDS  := supply leakage overload phases temperature powerup hold_scan trig_delay

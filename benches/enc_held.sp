@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------
 
 .include inc/front_bench.inc
-xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj
++      tau2 tau1 tau0 ped5 ped4 ped3 ped2 ped1 ped0 front
 .option sparse
 
 * The hold switch stays in track (hold at vss), so the switch, CH, the

@@ -10,7 +10,8 @@
 * schematic's, so once a layout is extracted the bench needs --schematic.
 
 .include inc/front_bench.inc
-xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj
++      tau2 tau1 tau0 ped5 ped4 ped3 ped2 ped1 ped0 front
 iq vdd_in in dc 0
 .option sparse
 

@@ -17,7 +17,9 @@ vsupply_in vdd_in 0 pwl(0 0 1u 0 101u {vdd_in})
 cdetector  in vdd_in 100p
 ileak      vdd_in in dc 2n
 
-xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+* untrimmed codes, tied to the ramping supply
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj
++      vdd 0 0 vdd 0 0 0 0 0 front
 
 * next stages as the load, in track mode
 xhold  shaper_out out 0 ibp_sh vdd 0 sample_hold

@@ -20,7 +20,7 @@ umbcsa bias cell start-up
 
 vramp  vdd_ramp_src 0 pwl(0 0 1u 0 {1u + t_ramp} {vdd})
 rramp  vdd_ramp_src vdd_ramp 1
-xramp  vdd_ramp 0 csa_n1 csa_p1 otan1 otap1 sh1 inj1 ped1 bias
+xramp  vdd_ramp 0 csa_n1 csa_p1 otan1 otap1 sh1 inj1 ped1 dac1 pedsink1 bias
 
 * sourced pins
 vcsa_n1  csa_n1  load_csa_n1  0
@@ -38,10 +38,12 @@ xlotap1  load_otap1 load_otap1 vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 L=1 W=4
 vsh1     load_sh1    sh1      0
 xlsh1    load_sh1 load_sh1 vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* The pz node is driven from the same supply in the channel, so it
-* follows the ramp here to keep the iped drain junction off.
+* The pedestal lines end on nodes that the same supply sets in the
+* channel, so they follow the ramp here to keep the drain junctions off.
 vped1    ped1 ped_node1 0
 eped1    ped_node1 0 vdd_ramp 0 {1.3/vdd}
+edac1    dac1 0 vdd_ramp 0 {0.4/vdd}
+vpedsink1 pedsink1 vdd_ramp 0
 
 * ------------------------------------------------------------------
 * Case 2: release from the zero-current state at full supply
@@ -49,7 +51,7 @@ eped1    ped_node1 0 vdd_ramp 0 {1.3/vdd}
 
 vhold  vdd_hold_src 0 {vdd}
 rhold  vdd_hold_src vdd_hold 1
-xhold  vdd_hold 0 csa_n2 csa_p2 otan2 otap2 sh2 inj2 ped2 bias
+xhold  vdd_hold 0 csa_n2 csa_p2 otan2 otap2 sh2 inj2 ped2 dac2 pedsink2 bias
 
 * sourced pins
 vcsa_n2  csa_n2  load_csa_n2  0
@@ -69,6 +71,8 @@ xlsh2    load_sh2 load_sh2 vdd_hold vdd_hold sky130_fd_pr__pfet_01v8 L=1 W=4 nf=
 
 vped2    ped2 ped_node2 0
 eped2    ped_node2 0 vdd_hold 0 {1.3/vdd}
+edac2    dac2 0 vdd_hold 0 {0.4/vdd}
+vpedsink2 pedsink2 vdd_hold 0
 
 * Bench-only clamps tie the core gates to their off rails (pbias to
 * vdd, nbias to vss) until t_release, which is the zero-current state.

@@ -8,7 +8,8 @@
 * also the held output's shift.
 
 .include inc/front_bench.inc
-xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj
++      tau2 tau1 tau0 ped5 ped4 ped3 ped2 ped1 ped0 front
 
 * 100 fC in 10 ns, 1 ns edges, at 2 us
 iq vdd_in in pwl(0 0 2u 0 2.001u 10u 2.010u 10u 2.011u 0)

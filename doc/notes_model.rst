@@ -51,7 +51,7 @@ of the APD (F / N_pe) and the ENC over the APD's gain in quadrature.
 
 The model bench (``python3 -m umbcsa.model_bench``) runs the decks in
 benches/model at the corner that signoff sets, two at a time, and then the
-channel bench. The decks share one wiring of the leaf cells, the pole-zero
+channel bench at the untrimmed code and at one trimmed code (section 4). The decks share one wiring of the leaf cells, the pole-zero
 stage and the shaper (benches/model/inc/stages.inc), each loaded by its next
 stage and with the channel's estimated wire loads, and do not include the
 channel netlist. A zero-volt ammeter between the CSA's pz port and the
@@ -66,10 +66,12 @@ The decks are listed below.
 Deck             Result
 ===============  ===========================================================
 csa_step.sp      CSA output and pz current for 25 to 300 fC, and 25 fC at 20 pF
-blocks_ac.sp     pole-zero stage, shaper and follower transfers, 10 Hz to 100 MHz
+blocks_ac.sp     pole-zero stage, shaper and follower transfers, 10 Hz to 100 MHz,
+                 and at the other seven codes, 100 Hz to 1 MHz
 follower_dc.sp   DC transfer of the sample-and-hold and follower in track mode
 noise.sp         input-referred noise at 20, 100 and 200 pF, without shot noise
-channel.sp       held 100 fC signal and hold instant of the whole channel
+channel.sp       held 100 fC signal and hold instant of the whole channel, at
+                 code 4 and at the trimmed code
 ===============  ===========================================================
 
 The front is fitted to the pz charge against time. Its largest residual
@@ -106,13 +108,97 @@ Shaper fit, largest residual (%)     20.1     32.8     10.9
 
 The model lies within 1.3 % of the transistors at every corner, and its
 ENC within 0.5 % of the enc bench. The shaper's fit leaves its largest
-residual at the top of its band (section 4). The model's INL lies within
+residual at the top of its band (section 5). The model's INL lies within
 0.02 % of full scale of the transistors'. It holds the shaper linear and
 takes the gain against charge from the pz current and the follower alone,
 so the pole-zero stage's own bend reaches it only through its virtual
 ground, which the pz current sees.
 
-4 Design problems met
+4 Peaking-time code
+===================
+
+The static code tau_trim[2:0] selects one tap of each of the strings that
+form Rfb, R1 and R2, so the three resistors scale together and the front
+is not changed. The model keeps the one front fitted at code 4 and holds,
+for each of the eight codes, its own pole-zero stage, shaper and shaper
+baseline. The scales of the strings are not written into the model.
+blocks_ac.sp runs code 4 over its whole band and then sets each other code
+on the code sources of the testbench with alter, and the fits of section 2
+are repeated on each code's transfer from 100 Hz to 1 MHz. Each code's
+shaper baseline comes from its own operating point, because the follower's
+transfer is not quite linear.
+
+One trimmed code is checked at each corner. It is the code whose model
+peak lies nearest 3.0 us, or the next nearest where that is the untrimmed
+code 4, so that a code other than 4 is always checked. Of two codes equally
+near, the lower is taken. channel.sp then runs again with tau_code set to
+that code, and the model's held 100 fC signal, read at the hold instant of
+that run, is compared with the channel's (row model_trimmed, at most 3 %).
+The bench fails if the model's peaking time does not rise with the code,
+or if the channel's peak moves by less than half of the model's shift
+between code 4 and the trimmed code. Either would mean that the code had
+not reached the circuit.
+
+The figures below come from
+`signoff sim signoff/umbcsa.toml model --corner C` for tt, ss_cold and
+ff_hot, one corner at a time on 2026-12-22, on the work tree of commit
+3e1115a with the trim string and the model's code changes not yet
+committed. The csa core was taken from its extracted layout and the other
+cells from their schematics. The ratio of tau0 (Rfb Cfb) to its code 4 value reads 0.658 to
+0.661 at code 0 and 1.451 to 1.453 at code 7 at the three corners, and the
+sum a1 + tau_sk of the shaper rises with the code at every corner. The
+shaper fit may put either real pole in tau_sk, and at tt it does so
+differently above and below code 4, so a1 and a2 alone do not follow the
+code. The largest shaper residual over the seven other codes is 30 %, 47 %
+and 16 % at tt, ss_cold and ff_hot, at the top of the band as at code 4.
+
+The model's peaking time of the 100 fC pulse at each code, in
+microseconds, is given below.
+
+====  =======  =======  =======
+Code  tt       ss_cold  ff_hot
+====  =======  =======  =======
+0     2.356    2.776    1.938
+1     2.506    2.954    2.058
+2     2.672    3.154    2.192
+3     2.856    3.376    2.340
+4     3.058    3.652    2.504
+5     3.348    3.984    2.730
+6     3.660    4.360    2.984
+7     4.024    4.798    3.286
+====  =======  =======  =======
+
+The trimmed code and the held signals at both codes are compared below.
+The channel's peak is read on the hold capacitor in track mode.
+
+=========================================  =======  =======  =======
+Figure                                     tt       ss_cold  ff_hot
+=========================================  =======  =======  =======
+Trimmed code                               3        1        6
+Peaking time at the code, model (us)       2.856    2.954    2.984
+Peak at the code, transistors (us)         2.826    2.903    2.981
+Held 100 fC at code 4, model (mV)          67.15    59.90    76.33
+Held 100 fC at code 4, transistors (mV)    66.63    59.08    75.66
+Difference at code 4 (%)                   0.78     1.38     0.89
+Held 100 fC at the code, model (mV)        67.21    59.31    75.99
+Held 100 fC at the code, transistors (mV)  66.71    59.06    75.34
+Difference at the code (%)                 0.75     0.42     0.87
+=========================================  =======  =======  =======
+
+In these runs the pedestal current into pz did not scale with the code,
+so the shaper baseline moved with it, from 0.671 V at code 0 to 0.408 V at
+code 7 at tt in blocks_ac.sp. The whole channel's held baseline moved in
+the same way (961.6 mV at code 4 and 992.7 mV at code 3 at tt).
+
+The code runs add one whole-channel run (61 s at tt) and seven operating
+points and AC sweeps (16 s) to the bench. Its CPU time at tt, the user and
+system time of the signoff command, rose from 156 s to 237 s. A second
+pair of runs, taken while other simulations shared the machine, read 197 s
+and 255 s. A reset after alterparam would have added about 1.8 s a code,
+because it reads the kit's models again, so blocks_ac.sp sets the code
+sources with alter instead.
+
+5 Design problems met
 =====================
 
 The problems below were met while the model was built, each with its

@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------
 
 .subckt pz_stage pz vref pzo ibn vdd vss
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
 xota      vref pz pzo ibn vdd vss ota_n
-xfeedback pzo  pz vss pz_feedback
+xfeedback pzo  pz vdd vss s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 pz_feedback
 .ends pz_stage
 
 * ------------------------------------------------------------------
@@ -13,17 +14,14 @@ xfeedback pzo  pz vss pz_feedback
 * A subcircuit of its own, so that the loop bench can probe between it
 * and the amplifier.
 
-.subckt pz_feedback pzo pz vss
-* Rfb 503 kohm as six 83.9 kohm units, the same unit as the shaper resistors
-* Rfb Cfb is 1.23 us, not 1.35 us, because the loops add 0.35 us to the peak at
-* ff_hot and 0.66 us at ss_cold that does not scale with R C. The unit centres the
-* peaking time between those corners with 3 % to each limit.
-XRFB1   pzo   rfb1  vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XRFB2   rfb1  rfb2  vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XRFB3   rfb2  rfb3  vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XRFB4   rfb3  rfb4  vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XRFB5   rfb4  rfb5  vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XRFB6   rfb5  pz    vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+.subckt pz_feedback pzo pz vdd vss
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
+* Rfb 492 kohm at code 3, the value of six 83.37 um units
+* Rfb Cfb is 1.20 us, not 1.35 us, because the loops add 0.35 us to the peak at
+* ff_hot and 0.66 us at ss_cold that does not scale with R C. The value centres the
+* peaking time between those corners with 3 % to each limit. rnom sits 0.6 % below
+* it for the gates' on-resistance and the voltage coefficient at pz.
+xrfb    pzo   pz    s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss rtrim rnom=489.0k
 
 * Cfb 2.44 pF as four units equal to Cf, so the gain is the unit ratio 6/4
 XCFB1   pzo   pz          sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
@@ -32,3 +30,18 @@ XCFB3   pzo   pz          sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 XCFB4   pzo   pz          sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 MF=1 m=1
 
 .ends pz_feedback
+
+* ------------------------------------------------------------------
+* Pedestal current
+* ------------------------------------------------------------------
+* Iped into pz is vtop / Rrep, where Rrep is half of Rfb on the same
+* code, so Iped Rfb and with it the PZ baseline hold at every code.
+* vtop is the bias reference current on Rfix, a copy of Rrep fixed at
+* the untrimmed code, moved in steps by ped_trim.
+
+.subckt pedestal vdd vss i0 ipdac ibp ped5 ped4 ped3 ped2 ped1 ped0 iped
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
+xdac  vdd vss i0 ipdac ibp vfix rrep ped5 ped4 ped3 ped2 ped1 ped0 iped ped_dac
+xrrep rrep vss s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss rtrim rnom=244.5k
+xrfix vfix vss vss vss vss vss vdd vss vss vss vdd vdd vdd vdd vss vdd vdd vdd vdd vss rtrim rnom=244.5k
+.ends pedestal

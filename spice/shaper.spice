@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------
 
 .subckt shaper in out ibp vdd vss
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
 xota     b  out out ibp vdd vss ota_p
-xnetwork in out b vss sallen_key
+xnetwork in out b vdd vss s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sallen_key
 .ends shaper
 
 * ------------------------------------------------------------------
@@ -13,17 +14,14 @@ xnetwork in out b vss sallen_key
 * A subcircuit of its own, so that the loop bench can probe between it
 * and the amplifier.
 
-.subckt sallen_key in out b vss
-* R1 126 kohm and R2 42 kohm, each a pair of Rfb units in parallel, so R1 = 3 R2 and
-* both track Rfb. Half the impedance of single units takes about 30 % off their noise.
-XR1A1   in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1A2   in    r1a   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1B1   r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1B2   r1a   r1b   vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1C1   r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR1C2   r1b   a     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR2A    a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
-XR2B    a     b     vss   sky130_fd_pr__res_high_po W=0.35 L=83.37 mult=1 m=1
+.subckt sallen_key in out b vdd vss
++ s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
+* R1 123 kohm and R2 41 kohm at code 3, the values of the former unit pairs, so
+* R1 = 3 R2 and both track Rfb. The nfets carry these taps near 0.5 V, and R2's
+* are wider, so that their share of R2 is near their share of R1. Their
+* junctions load b, which is C2's node, so they are no wider than that.
+xr1     in    a     s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss rtrim rnom=122.3k wn=4 wp=2
+xr2     a     b     s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss rtrim rnom=40.8k wn=10 wp=2
 
 * C1 17.7 pF (29 units) and C2 13.4 pF (22 units) of the Cf unit. C1 R1 and 4 C2 R2 sit
 * 9 % and 8 % below 2 Rfb Cfb, which pays for the delay of ota_p at its 0.6 MHz crossover.

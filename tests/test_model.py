@@ -152,6 +152,127 @@ def test_gain_against_charge_is_linear_between_the_measured_charges():
 
 
 # ------------------------------------------------------------------
+# Peaking-time codes
+# ------------------------------------------------------------------
+
+PEAKING_S = (2.36e-6, 2.51e-6, 2.67e-6, 2.86e-6, 3.06e-6, 3.35e-6, 3.66e-6, 4.02e-6)
+
+
+def test_the_code_nearest_the_target_is_trimmed():
+    assert model_bench.trimmed_code(PEAKING_S, target_s=2.7e-6) == 2
+    assert model_bench.trimmed_code(PEAKING_S, target_s=3.7e-6) == 6
+
+
+def test_the_untrimmed_code_gives_way_to_the_next_nearest():
+    assert model_bench.trimmed_code(PEAKING_S) == 3
+    late = tuple(value + 0.1e-6 for value in PEAKING_S)
+    assert model_bench.trimmed_code(late, target_s=3.12e-6) == 3
+    assert model_bench.trimmed_code(late, target_s=3.3e-6) == 5
+
+
+def test_of_two_codes_equally_near_the_lower_is_trimmed():
+    # quarters and eighths, so that the two distances are exactly equal
+    even = tuple(2.0 + 0.25 * code for code in range(8))
+    assert model_bench.trimmed_code(even, target_s=2.625) == 2
+    assert model_bench.trimmed_code(even, target_s=3.0) == 3
+
+
+def test_a_code_beyond_the_ends_is_the_end_code():
+    assert model_bench.trimmed_code(PEAKING_S, target_s=1e-6) == 0
+    assert model_bench.trimmed_code(PEAKING_S, target_s=9e-6) == 7
+
+
+@pytest.mark.parametrize("peaking_s", [PEAKING_S[:7], PEAKING_S[:3] + (float("nan"),) + PEAKING_S[4:],
+                                       PEAKING_S[:4] + (PEAKING_S[3],) + PEAKING_S[5:],
+                                       (PEAKING_S[4],) + PEAKING_S[1:4] + (PEAKING_S[0],) + PEAKING_S[5:]])
+def test_peaking_times_that_are_missing_or_do_not_rise_fail(peaking_s):
+    with pytest.raises(measure.MeasureError):
+        model_bench.trimmed_code(peaking_s)
+
+
+def coded_channel(scales=(0.662, 0.734, 0.814, 0.903, 1.0, 1.131, 1.280, 1.452)):
+    channel = ideal_channel()
+    trims = [model.Trim(pole_zero=model.PoleZero(transresistance_ohm=RESISTANCE * scale, tau0_s=TAU_S * scale, loop_s=1e-10),
+                        shaper=model.Shaper(gain=1.0, a1_s=2 * TAU_S * scale, a2_s2=(TAU_S * scale) ** 2, extra_s=1e-10),
+                        baseline_v=0.4 + 0.02 * code)
+             for code, scale in enumerate(scales)]
+    return model.Channel(**{**channel.__dict__, "trims": tuple(trims)}), scales
+
+
+def test_each_code_peaks_at_two_of_its_own_tau():
+    channel, scales = coded_channel()
+    peaking = model.peaking_times(channel, 100e-15)
+    assert peaking == pytest.approx([2 * TAU_S * scale + 5.5e-9 for scale in scales], abs=5e-9)
+
+
+def test_a_code_brings_its_own_stages_and_baseline_and_no_noise_transfer():
+    channel, scales = coded_channel()
+    coded = model.at_code(channel, 6)
+    assert coded.pole_zero.tau0_s == pytest.approx(TAU_S * scales[6])
+    assert coded.shaper.a2_s2 == pytest.approx((TAU_S * scales[6]) ** 2)
+    assert coded.follower.baseline_v == pytest.approx(0.52)
+    assert coded.front == channel.front
+    with pytest.raises(model.ModelError, match="measured transfer"):
+        model.enc_electrons(coded, 100e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.0])
+def test_a_code_outside_the_trims_fails(code):
+    channel, _ = coded_channel()
+    with pytest.raises(model.ModelError):
+        model.at_code(channel, code)
+
+
+def test_codes_are_fitted_from_their_own_files_and_code_4_from_the_whole_band(tmp_path):
+    frequency = np.logspace(2, 6, 81)
+    s = 2j * np.pi * frequency
+    scales = (0.662, 0.734, 0.814, 0.903, 1.0, 1.131, 1.280, 1.452)
+    lines = []
+    for code, scale in enumerate(scales):
+        if code == model_bench.UNTRIMMED_CODE:
+            continue
+        tau = TAU_S * scale
+        pz_out = -RESISTANCE * scale / ((1 + s * tau) * (1 + s * 30e-9))
+        shaper_out = pz_out / ((1 + 2 * tau * s + tau ** 2 * s ** 2) * (1 + 20e-9 * s))
+        columns = [frequency, pz_out.real, frequency, pz_out.imag, frequency, shaper_out.real, frequency, shaper_out.imag]
+        np.savetxt(tmp_path / f"blocks_ac_code{code}.dat", np.column_stack(columns))
+        lines.append(f"shaper_dc_code{code} = {0.4 + 0.02 * code}")
+
+    channel, figures = model_bench.fit_codes(tmp_path, "\n".join(lines), ideal_channel())
+    assert [trim.pole_zero.tau0_s for trim in channel.trims] == pytest.approx([TAU_S * scale for scale in scales], rel=1e-3)
+    assert channel.trims[4].pole_zero == channel.pole_zero
+    assert channel.trims[4].baseline_v == channel.follower.baseline_v
+    assert channel.trims[6].baseline_v == pytest.approx(0.52)
+    assert figures["shaper_delay_code7_us"] == pytest.approx((2 * TAU_S * 1.452 + 20e-9) * 1e6, rel=1e-3)
+
+
+def trimmed_logs(channel, code, shift_s, error=0.01):
+    hold_s = 2 * TAU_S * 1.0 + 5.5e-9
+    trimmed_hold_s = hold_s + shift_s
+    held_mv = model.held_signal(model.at_code(channel, code), 100e-15, trimmed_hold_s) * 1e3
+    untrimmed = f"peak_after_us = {hold_s * 1e6}\n"
+    trimmed = (f"held_signal_mv = {held_mv / (1 + error)}\nhold_after_us = {trimmed_hold_s * 1e6}\n"
+               f"peak_after_us = {trimmed_hold_s * 1e6}\n")
+    return untrimmed, trimmed
+
+
+def test_the_held_signal_at_the_trimmed_code_is_compared_with_the_channel():
+    channel, scales = coded_channel()
+    untrimmed, trimmed = trimmed_logs(channel, 3, 2 * TAU_S * (scales[3] - 1))
+    figures = model_bench.evaluate_code(channel, 3, untrimmed, trimmed)
+    assert figures["trimmed_code"] == 3
+    assert figures["trimmed_peaking_us"] == pytest.approx(figures["peaking_code3_us"])
+    assert figures["trimmed_error_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_a_channel_whose_peak_ignores_the_code_fails():
+    channel, _ = coded_channel()
+    untrimmed, trimmed = trimmed_logs(channel, 3, 0.0)
+    with pytest.raises(measure.MeasureError, match="did not reach the channel"):
+        model_bench.evaluate_code(channel, 3, untrimmed, trimmed)
+
+
+# ------------------------------------------------------------------
 # Fits with known answers
 # ------------------------------------------------------------------
 

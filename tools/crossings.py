@@ -22,7 +22,7 @@ OUTPUT = ROOT / "doc" / "crossings.rst"
 RUNS = ROOT / "build" / "crossings"
 
 # baseline holds at typical alone, pulse only writes waveforms
-BENCHES = ["enc", "enc_held", "peaking", "inl", "csa_loop", "testmode", "recovery", "channel", "pz_loop",
+BENCHES = ["enc", "enc_held", "peaking", "inl", "tau_trim", "trim_levels", "csa_loop", "testmode", "recovery", "channel", "pz_loop",
            "shaper_loop", "ota_margin", "startup", "repeat", "pz_match", "pair", "power", "supply"]
 
 

@@ -19,7 +19,9 @@ the Sallen-Key shaper adds the double pole of the CR-RC2 shape,
     H(s) = G_sk / ((1 + a_1 s + a_2 s^2)(1 + s tau_sk)),
 
 and the sample-and-hold follower passes the shaper's swing with its
-measured DC transfer.
+measured DC transfer. The peaking-time code tau_trim[2:0] scales Rfb, R1
+and R2, so each code has its own measured Z(s), H(s) and shaper
+baseline, while the front does not depend on it.
 
 The noise at the input, for a detector capacitance C, is
 
@@ -103,6 +105,18 @@ class Shaper(_Positive):
     a1_s: float
     a2_s2: float
     extra_s: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Trim:
+    """Pole-zero stage, shaper and shaper baseline at one tau_trim code."""
+    pole_zero: PoleZero
+    shaper: Shaper
+    baseline_v: float
+
+    def __post_init__(self):
+        if not math.isfinite(self.baseline_v):
+            raise ModelError(f"the baseline must be finite, not {self.baseline_v!r}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -200,6 +214,8 @@ class Channel:
     # front parameters at each charge, for the gain against charge
     charges_c: tuple = ()
     fronts: tuple = ()
+    # Trim at each tau_trim code, indexed by the code
+    trims: tuple = ()
 
 
 # ------------------------------------------------------------------
@@ -269,6 +285,31 @@ def peak_error_pct(model_v, transistor_v):
     if not math.isfinite(model_v) or not math.isfinite(transistor_v) or transistor_v == 0:
         raise ModelError("the peaks to compare must be finite and the transistors' must not be zero")
     return abs(model_v - transistor_v) / abs(transistor_v) * 100
+
+
+# ------------------------------------------------------------------
+# Peaking-time trim
+# ------------------------------------------------------------------
+
+def at_code(channel, code):
+    """The channel with the pole-zero stage, shaper and baseline of a tau_trim code.
+
+    The measured transfer of the stages is dropped, because the noise is
+    known at the untrimmed code only, and an ENC at the code then fails.
+    """
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < len(channel.trims):
+        raise ModelError(f"the channel has no Trim for code {code!r}, only for codes 0 to {len(channel.trims) - 1}")
+    trim = channel.trims[code]
+    return dataclasses.replace(channel, pole_zero=trim.pole_zero, shaper=trim.shaper,
+                               follower=dataclasses.replace(channel.follower, baseline_v=trim.baseline_v),
+                               stages_hz=(), stages_ohm=())
+
+
+def peaking_times(channel, charge_c):
+    """Peaking time of the shaper output at each tau_trim code."""
+    if not channel.trims:
+        raise ModelError("the channel has no Trim for any code")
+    return [shaper_peak(at_code(channel, code), charge_c)[1] for code in range(len(channel.trims))]
 
 
 # ------------------------------------------------------------------

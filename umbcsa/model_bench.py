@@ -7,10 +7,13 @@ Every simulation that the model uses is run here, at the corner that
 signoff gives in $SIGNOFF_HEADER, with the cells of $SIGNOFF_NETLIST.
 The blocks are wired by the decks in benches/model, not by the
 channel's netlist, so a slip in the channel's wiring shows as a
-disagreement between the model and the whole channel.
+disagreement between the model and the whole channel. The whole channel
+runs at the untrimmed tau_trim code and again at the trimmed code, the
+one other than code 4 whose model peak lies nearest 3 us.
 """
 
 import concurrent.futures
+import dataclasses
 import pathlib
 import sys
 
@@ -38,6 +41,9 @@ NOISE_BAND_HZ = (10, 300e3)
 TRANSFER_BAND_HZ = (100, 1e6)
 INL_CHARGES_FC = np.arange(0, 301, 5)
 ENC_CAPACITANCES_F = np.arange(0, 201e-12, 20e-12)
+CODES = range(8)
+UNTRIMMED_CODE = 4
+TARGET_PEAKING_S = 3e-6
 WORKERS = 2
 
 
@@ -181,25 +187,121 @@ def noise_terms(frequency, densities, capacitances=DETECTORS_F):
 
 
 # ------------------------------------------------------------------
+# Peaking-time codes
+# ------------------------------------------------------------------
+
+def fit_codes(folder, log, channel):
+    """The channel with a Trim at every tau_trim code, and the figures of the fits.
+
+    Code 4 keeps the fits of the whole-band run, and the other codes are
+    fitted from their own runs in blocks_ac.sp.
+    """
+    others = [code for code in CODES if code != UNTRIMMED_CODE]
+    levels = measure.read_values(log, [f"shaper_dc_code{code}" for code in others])
+    trims = {UNTRIMMED_CODE: model.Trim(pole_zero=channel.pole_zero, shaper=channel.shaper,
+                                        baseline_v=channel.follower.baseline_v)}
+    pz_residuals, shaper_residuals = [], []
+    for code in others:
+        frequency, columns = read_columns(folder / f"blocks_ac_code{code}.dat", 4)
+        pz_out, shaper_out = columns[0] + 1j * columns[1], columns[2] + 1j * columns[3]
+        pole_zero, pz_residual = fit_pole_zero(frequency, pz_out)
+        shaper, shaper_residual = fit_shaper(frequency, shaper_out / pz_out)
+        trims[code] = model.Trim(pole_zero=pole_zero, shaper=shaper, baseline_v=levels[f"shaper_dc_code{code}"])
+        pz_residuals.append(pz_residual)
+        shaper_residuals.append(shaper_residual)
+
+    figures = {"codes_pz_fit_residual_pct": max(pz_residuals) * 100,
+               "codes_shaper_fit_residual_pct": max(shaper_residuals) * 100}
+    # The fit may put either real pole of the shaper in extra_s, so a2 alone
+    # need not follow the code. The sum a1 + extra_s, the delay of the
+    # pulse's centroid, does not depend on that choice.
+    for code in CODES:
+        shaper = trims[code].shaper
+        figures[f"tau0_code{code}_us"] = trims[code].pole_zero.tau0_s * 1e6
+        figures[f"shaper_delay_code{code}_us"] = (shaper.a1_s + shaper.extra_s) * 1e6
+    return dataclasses.replace(channel, trims=tuple(trims[code] for code in CODES)), figures
+
+
+def trimmed_code(peaking_s, target_s=TARGET_PEAKING_S, untrimmed=UNTRIMMED_CODE):
+    """The code other than the untrimmed one whose peaking time lies nearest the target.
+
+    That is the nearest code, or the next nearest where the untrimmed code
+    is the nearest. Of two codes equally near, the lower is taken.
+    """
+    peaking_s = [float(value) for value in peaking_s]
+    if len(peaking_s) != len(CODES) or not all(np.isfinite(peaking_s)):
+        raise measure.MeasureError(f"the code choice needs a finite peaking time at each of {len(CODES)} codes")
+    if np.any(np.diff(peaking_s) <= 0):
+        raise measure.MeasureError("the peaking time does not rise with tau_code, so the code did not reach the stages")
+    return min((code for code in CODES if code != untrimmed), key=lambda code: (abs(peaking_s[code] - target_s), code))
+
+
+def evaluate_code(channel, code, untrimmed_log, trimmed_log):
+    """The model's peaking times at every code, and its held 100 fC signal at a code against the whole channel's."""
+    if code == UNTRIMMED_CODE:
+        raise measure.MeasureError(f"code {code} is the untrimmed code, which the bench compares already")
+    untrimmed = measure.read_values(untrimmed_log, ["peak_after_us"])
+    transistors = measure.read_values(trimmed_log, ["held_signal_mv", "hold_after_us", "peak_after_us"])
+    charge = REFERENCE_FC * 1e-15
+    peaking_s = model.peaking_times(channel, charge)
+
+    # A tau_code setting that the channel deck drops would leave its peak in place.
+    model_shift_s = peaking_s[code] - peaking_s[UNTRIMMED_CODE]
+    channel_shift_s = (transistors["peak_after_us"] - untrimmed["peak_after_us"]) * 1e-6
+    if channel_shift_s / model_shift_s < 0.5:
+        raise measure.MeasureError(f"the channel's peak moves {channel_shift_s * 1e6:.3f} us at code {code} and the "
+                                   f"model's {model_shift_s * 1e6:.3f} us, so the code did not reach the channel")
+
+    held_v = model.held_signal(model.at_code(channel, code), charge, transistors["hold_after_us"] * 1e-6)
+    figures = {f"peaking_code{index}_us": value * 1e6 for index, value in enumerate(peaking_s)}
+    figures.update({
+        "trimmed_code": code,
+        "trimmed_peaking_us": peaking_s[code] * 1e6,
+        "trimmed_peak_after_us": transistors["peak_after_us"],
+        "trimmed_held_model_mv": held_v * 1e3,
+        "trimmed_held_transistors_mv": transistors["held_signal_mv"],
+        "trimmed_error_pct": model.peak_error_pct(held_v * 1e3, transistors["held_signal_mv"]),
+    })
+    return figures
+
+
+# ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
 
-def runs(folder, header, netlist):
-    """Run every deck of the bench and return {name: log}."""
+def bench(folder, header, netlist):
+    """Run every deck of the bench and return the figures.
+
+    The channel at the trimmed code is started once the block runs have
+    given the model that chooses the code.
+    """
     settings = {}
     for index, (start, charge) in enumerate(zip(EVENTS_S, EVENT_CHARGES_FC), 1):
         settings[f"q{index}"] = charge
         settings[f"t{index}"] = start
+    channel_text = inl.linked_sequencer(folder, inl.flatten(CHANNEL_DECK))
     jobs = {
         "csa_step": inl.deck(inl.flatten(DECKS / "csa_step.sp"), header, netlist, settings),
         "blocks_ac": inl.deck(inl.flatten(DECKS / "blocks_ac.sp"), header, netlist, {}),
         "follower_dc": inl.deck(inl.flatten(DECKS / "follower_dc.sp"), header, netlist, {}),
         "noise": inl.deck(inl.flatten(DECKS / "noise.sp"), header, netlist, {}),
-        "channel": inl.deck(inl.linked_sequencer(folder, inl.flatten(CHANNEL_DECK)), header, netlist, {}),
+        "channel": inl.deck(channel_text, header, netlist, {}),
     }
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(inl.simulate, folder, name, text) for name, text in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+        logs = {name: futures[name].result() for name in ("csa_step", "blocks_ac", "follower_dc", "noise")}
+        channel, figures = build(folder, logs)
+        channel, code_figures = fit_codes(folder, logs["blocks_ac"], channel)
+        code = trimmed_code(model.peaking_times(channel, REFERENCE_FC * 1e-15))
+
+        trimmed = inl.deck(channel_text, header, netlist, {"tau_code": code})
+        futures["channel_trimmed"] = pool.submit(inl.simulate, folder, "channel_trimmed", trimmed)
+        logs.update({name: futures[name].result() for name in ("channel", "channel_trimmed")})
+
+    figures.update(evaluate(channel, logs["channel"]))
+    figures.update(code_figures)
+    figures.update(evaluate_code(channel, code, logs["channel"], logs["channel_trimmed"]))
+    return figures
 
 
 def build(folder, logs):
@@ -301,10 +403,7 @@ def evaluate(channel, channel_log):
 
 def main():
     try:
-        folder, header, netlist = inl.signoff_paths()
-        logs = runs(folder, header, netlist)
-        channel, figures = build(folder, logs)
-        figures.update(evaluate(channel, logs["channel"]))
+        figures = bench(*inl.signoff_paths())
     except (measure.MeasureError, model.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -13,13 +13,15 @@ C {opin.sym} -400 -400 0 0 {name=p6 lab=ibp_otap}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=ibp_sh}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=ibn_inj}
 C {opin.sym} -400 -280 0 0 {name=p9 lab=iped}
+C {opin.sym} -400 -240 0 0 {name=p10 lab=ipdac}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=ibp_ped}
 T {beta multiplier with K = 8 on the pmos side} -400 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP1A L=12 W=9 nf=1 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -470 0 1 {name=l2 sig_type=std_logic lab=p1_mid}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {core diode of 4 iped units at 5.7 uA} 90 -520 0 0 0.2 0.2 {}
+T {core diode of 4 units at 5.7 uA} 90 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MP1B L=12 W=9 nf=1 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l5 sig_type=std_logic lab=p1_mid}
 C {lab_pin.sym} 20 -350 0 1 {name=l6 sig_type=std_logic lab=pbias}
@@ -83,13 +85,13 @@ C {lab_pin.sym} 1020 400 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 370 0 0 {name=l46 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1020 370 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {holds start at vss once the core runs, so MS is off} 1090 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MPEDA L=12 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=MPEDC L=12 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MPEDA L=12 W=8.032 nf=1 mult=1 ad=2.329 as=2.329 pd=16.644 ps=16.644 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -260 0 0 {name=MPEDC L=12 W=8.032 nf=1 mult=1 ad=2.329 as=2.329 pd=16.644 ps=16.644 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -290 0 1 {name=l53c sig_type=std_logic lab=iped_m2}
 C {lab_pin.sym} 1520 -230 0 1 {name=l53d sig_type=std_logic lab=iped_m3}
 C {lab_pin.sym} 1480 -260 0 0 {name=l53e sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1520 -260 0 1 {name=l53f sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MPEDD L=12 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -140 0 0 {name=MPEDD L=12 W=8.032 nf=1 mult=1 ad=2.329 as=2.329 pd=16.644 ps=16.644 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 1 {name=l53g sig_type=std_logic lab=iped_m3}
 C {lab_pin.sym} 1520 -110 0 1 {name=l53h sig_type=std_logic lab=iped}
 C {lab_pin.sym} 1480 -140 0 0 {name=l53i sig_type=std_logic lab=pbias}
@@ -98,8 +100,8 @@ C {lab_pin.sym} 1520 -530 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -470 0 1 {name=l49 sig_type=std_logic lab=iped_mid}
 C {lab_pin.sym} 1480 -500 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1520 -500 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {iped 0.71 uA from a four-device stack, half a core unit, so the pz output rests near 0.5 V} 1590 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -380 0 0 {name=MPEDB L=12 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {I0 of the pedestal DAC from a four-device stack. W 8.032 um for 0.614 uA at tt, so that Iped at the middle code equals the former 0.679 uA.} 1590 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -380 0 0 {name=MPEDB L=12 W=8.032 nf=1 mult=1 ad=2.329 as=2.329 pd=16.644 ps=16.644 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -410 0 1 {name=l52 sig_type=std_logic lab=iped_mid}
 C {lab_pin.sym} 1520 -350 0 1 {name=l53 sig_type=std_logic lab=iped_m2}
 C {lab_pin.sym} 1480 -380 0 0 {name=l54 sig_type=std_logic lab=pbias}
@@ -248,3 +250,21 @@ C {lab_pin.sym} 2400 650 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {capa.sym} 2560 620 0 0 {name=CW17 m=1 value=10f}
 C {lab_pin.sym} 2560 590 0 1 {name=l216 sig_type=std_logic lab=n4_m3}
 C {lab_pin.sym} 2560 650 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -500 0 0 {name=MPDAC[12:0] L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -530 0 1 {name=l220 sig_type=std_logic lab=vdd,ipdac_m[11:0]}
+C {lab_pin.sym} 3520 -470 0 1 {name=l221 sig_type=std_logic lab=ipdac_m[11:0],ipdac}
+C {lab_pin.sym} 3480 -500 0 0 {name=l222 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3520 -500 0 1 {name=l223 sig_type=std_logic lab=vdd}
+T {ipdac, I0 / 32, from a stack of 13 narrow devices. Their narrow-channel gain is about twice W/L.} 3590 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=MNPED[3:0] L=12 W=1.1 nf=1 mult=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 70 0 1 {name=l224 sig_type=std_logic lab=ibp_ped,ibp_ped_m[2:0]}
+C {lab_pin.sym} 3020 130 0 1 {name=l225 sig_type=std_logic lab=ibp_ped_m[2:0],vss}
+C {lab_pin.sym} 2980 100 0 0 {name=l226 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3020 100 0 1 {name=l227 sig_type=std_logic lab=vss}
+T {ibp_ped 0.25 uA for the pedestal DAC's OTA from 4 x W 1.1 um at core L} 3090 80 0 0 0.2 0.2 {}
+C {capa.sym} 960 760 0 0 {name=CWIS[11:0] m=1 value=10f}
+C {lab_pin.sym} 960 730 0 1 {name=l228 sig_type=std_logic lab=ipdac_m[11:0]}
+C {lab_pin.sym} 960 790 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 760 0 0 {name=CWNP[2:0] m=1 value=10f}
+C {lab_pin.sym} 1120 730 0 1 {name=l230 sig_type=std_logic lab=ibp_ped_m[2:0]}
+C {lab_pin.sym} 1120 790 0 1 {name=l231 sig_type=std_logic lab=vss}

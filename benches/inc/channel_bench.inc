@@ -12,6 +12,7 @@
 * start_slots.inc.
 
 .include ../../spice/channel.spice
+.include trim_codes.inc
 
 .param q0 = 0 q1 = 0 q2 = 0 q3 = 0 q4 = 0 q5 = 0 q6 = 0 q7 = 0
 .param vtest_v = 0.5
@@ -54,5 +55,6 @@ vtest   vtest_source 0 {vtest_v}
 rtest   vtest_source vtest 50
 
 * channel into the 2 pF load
-xch vdd 0 vdd_in in vtest out clk rst_n test_en trig hd5 hd4 hd3 hd2 hd1 hd0 hold channel
+xch vdd 0 vdd_in in vtest out clk rst_n test_en trig hd5 hd4 hd3 hd2 hd1 hd0 hold
++   tau2 tau1 tau0 ped5 ped4 ped3 ped2 ped1 ped0 channel
 cload out 0 2p

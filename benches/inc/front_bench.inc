@@ -5,6 +5,7 @@
 * opened at a probe), the external charge iq and its own analyses.
 
 .include ../../spice/channel.spice
+.include trim_codes.inc
 
 * detector capacitance, swept by make model_records
 .param cdet = 100p

@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------
 
 vsupply vdd 0 {vdd}
-xbias   vdd 0 ibn_csa ibp_csa ibn_otan ibp_otap ibp_sh ibn_inj iped bias
+xbias   vdd 0 ibn_csa ibp_csa ibn_otan ibp_otap ibp_sh ibn_inj iped ipdac vdd bias
+rdac    ipdac 0 100k
 viped   iped bias_sink 0
 rsink   bias_sink 0 100k
 xhold   shaper_out out 0 ibp_sh vdd 0 sample_hold

@@ -7,7 +7,8 @@
 * the band in its last 20 us is void.
 
 .include ../inc/front_bench.inc
-xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj front
+xfront vdd 0 vdd_in in in pz_out shaper_out ibp_sh ibn_inj
++      tau2 tau1 tau0 ped5 ped4 ped3 ped2 ped1 ped0 front
 
 * 100 fC and 1 pC, 10 ns each with 1 ns edges
 iq vdd_in in pwl(0 0 2u 0 2.001u 10u 2.010u 10u 2.011u 0
