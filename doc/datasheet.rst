@@ -61,6 +61,8 @@ rst_n         input      asynchronous reset, active low
 test_en       input      a rising edge requests a test-mode sequence
 trig          input      a rising edge starts a normal-mode sequence
 hold_dly      input      6-bit static hold delay in clock periods
+tau_trim      input      3-bit static peaking-time code, 3'b100 untrimmed
+ped_trim      input      6-bit static pedestal code, 6'b100000 untrimmed
 hold          output     high while out is held
 ============  =========  ==========================================================
 
@@ -186,6 +188,60 @@ exceed the channel's own ENC several times over. vdd_in also sets the
 reference of the pole-zero stage, so the held output follows a slow drift
 of vdd_in by 0.96 mV per mV (section 8.1).
 
+3.5 Trims
+---------
+
+Two static codes set a die after test. tau_trim scales the three time
+constants (Rfb Cfb, R1 C1 and R2 C2) together, so the shape and the gain
+stay as they are and the peak moves. ped_trim moves the baseline at out in
+equal steps. The pedestal current follows tau_trim, so the baseline and the
+pedestal step hold at every tau code, and the codes are set in this order:
+
+1. tau_trim: the code whose peak of 100 fC is nearest 3.0 us (the tau_trim
+   bench's search).
+2. hold_dly: the count nearest the trimmed peak (section 3.1, or the hold
+   delay scan in test mode, section 8.8).
+3. ped_trim: the code whose held baseline is nearest the target level, from
+   the baseline at two codes, because the DAC is linear.
+
+The scale of each tau code, against code 4, is given below with the
+peaking time of 100 fC at each corner (tau_trim bench, clean-clone CI of commit debfbaa). The code
+that the search picks at a corner is marked with an asterisk.
+
+=====  =======  =========  =========  =========
+Code   Scale    tt (us)    ss_cold    ff_hot
+=====  =======  =========  =========  =========
+0      0.664    2.276      2.696      1.866
+1      0.736    2.436      2.886      1.991
+2      0.815    2.611      3.106*     2.131
+3      0.904    2.816      3.351      2.291
+4      1.000    3.036*     3.621      2.466
+5      1.130    3.336      3.981      2.701
+6      1.278    3.676      4.396      2.976*
+7      1.450    4.076      4.876      3.296
+=====  =======  =========  =========  =========
+
+The pedestal DAC's figures are given below (ped_dac bench, same run). The
+step and the range are those of the PZ baseline, and out follows it with
+the follower's gain of about 0.96. The range covers more than five times the
+baseline sigma of 4.52 mV on either side. The DAC moves the reference of the
+pedestal current, which is filtered at about 2 kHz before it reaches pz,
+so its noise stays off the input (section 6).
+
+=================================  =======  =======  =======
+Figure                             tt       ss_cold  ff_hot
+=================================  =======  =======  =======
+Step at pz (mV)                    0.819    0.838    0.862
+Largest DNL (LSB)                  0.035    0.031    0.049
+Shift at code 0, against 32 (mV)   +26.2    +26.8    +27.6
+Shift at code 63, against 32 (mV)  -25.4    -26.0    -26.7
+Current of the cell (uA)           1.81     1.39     2.30
+=================================  =======  =======  =======
+
+After trim, the baseline spread over 30 mismatch samples at tt is
+0.24 mV sigma (row baseline_trimmed, limit 1 mV), against 4.52 mV
+before trim.
+
 4 Electrical characteristics
 ============================
 
@@ -193,7 +249,7 @@ of vdd_in by 0.96 mV per mV (section 8.1).
 -----------------------------
 
 The table below gives the figures of the signoff runs of a clean-clone CI
-(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit 3e19019
+(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit debfbaa
 (signoff 1.6c) at the three corners. The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
@@ -203,28 +259,32 @@ with its bias lines fed from ideal references.
 ======================================  ================  =======  =======  =======
 Figure                                  Limit             tt       ss_cold  ff_hot
 ======================================  ================  =======  =======  =======
-ENC at 100 pF, 2 nA (e- rms)            at most 2500      1171     1080     1242
-ENC at 100 pF, stretch (e- rms)         at most 1800      1171     1080     1242
-Peaking time (us)                       2.25 to 3.75      3.03     3.62     2.47
-INL, 0 to 300 fC, held (% of FS)        at most 2         0.063    0.035    0.096
+ENC at 100 pF, 2 nA (e- rms)            at most 2500      1125     1029     1206
+ENC at 100 pF, stretch (e- rms)         at most 1800      1125     1029     1206
+Peaking time (us)                       2.25 to 3.75      3.04     3.62     2.47
+INL, 0 to 300 fC, held (% of FS)        at most 2         0.086    0.037    0.137
 CSA loop phase margin, channel (deg)    at least 60       92.3     92.3     92.3
 CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
-Test mode against Cinj x step (%)       at most 3         0.010    0.103    0.018
+Test mode against Cinj x step (%)       at most 3         0.020    0.107    0.009
 Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.10     0.11
-Conversion gain, held (mV/fC)           0.3 to 2.5        0.671    0.596    0.764
-PZ stage loop phase margin (deg)        at least 45       71.4     79.3     63.3
-Shaper loop phase margin (deg)          at least 45       73.6     76.8     70.7
-Bias start-up (us)                      at most 50        3.1      3.2      2.9
+Conversion gain, held (mV/fC)           0.3 to 2.5        0.666    0.591    0.757
+PZ stage loop phase margin (deg)        at least 45       71.2     79.1     63.2
+Shaper loop phase margin (deg)          at least 45       73.3     76.4     70.3
+Bias start-up (us)                      at most 50        2.9      3.0      2.7
 ======================================  ================  =======  =======  =======
 
-The baseline sigma over 30 mismatch samples at tt is 4.63 mV (limit 25 mV),
+The baseline sigma over 30 mismatch samples at tt is 4.52 mV (limit 25 mV),
 the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
-the power at tt is 0.879 mW (limit 1.2 mW), in the same run.
+the power at tt is 0.882 mW (limit 1.2 mW), in the same run. Every row
+reads the untrimmed codes (tau_trim 3'b100, ped_trim 6'b100000) but the
+trimmed rows of section 4.2.
 
 The model's held 100 fC signal, read at the whole channel's hold instant,
-agrees with the transistors' within 0.78 % at tt, 1.27 % at ss_cold and
-0.85 % at ff_hot (limit 3 %, model bench, same run). The model is described
-in section 5.
+agrees with the transistors' within 0.78 % at tt, 1.38 % at ss_cold and
+0.89 % at ff_hot (limit 3 %, model bench, same run). The model is described
+in section 5. At a trimmed code (3, 1 and 6, the code
+nearest 3.0 us in the model other than 3'b100) it agrees within 0.74 %,
+0.41 % and 0.90 % (row model_trimmed).
 
 4.2 Rows of the project
 -----------------------
@@ -237,45 +297,72 @@ Their figures come from the same run as section 4.1.
 =============================================  ================  =======  =======  =======
 Figure                                         Limit             tt       ss_cold  ff_hot
 =============================================  ================  =======  =======  =======
-Power, idle with the clock running (mW)        at most 1.2       0.879    0.652    1.129
-ENC at out in track mode, 2 pF load (e- rms)   at most 1800      1160     1068     1230
-Input charge per mV of vdd_in, detector on     at most 3         1.45     1.62     1.47
+Power, idle with the clock running (mW)        at most 1.2       0.882    0.654    1.133
+ENC at out in track mode, 2 pF load (e- rms)   at most 1800      1127     1033     1205
+Input charge per mV of vdd_in, detector on     at most 3         1.43     1.63     1.45
 vdd_in, 1 kHz to 1 MHz (fC/mV)
-Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.099    0.104    0.096
+Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.102    0.114    0.100
 (fC/mV)
-Test kept during a pulse against one kept      at most 3         0.11     0.09     0.09
+Test kept during a pulse against one kept      at most 3         0.11     0.09     0.08
 during the guard, 300 fC (%)
 Plate return from 1.5 V (us)                   at most 200       109      134      79
 Plate return from 0.5 V (us)                   at least 20       43.5     51.7     32.7
 CSA loop gain at 10 Hz (dB)                    at least 74       81.3     81.3     79.5
-Second of two 100 fC pulses 15 us apart (%)    at most 1         0.15     0.17     0.11
+Second of two 100 fC pulses 15 us apart (%)    at most 1         0.15     0.19     0.21
 ota_n least Vds - Vdsat (mV)                   at least 50       226      208      245
-ota_p least Vds - Vdsat (mV)                   at least 50       343      223      405
+ota_p least Vds - Vdsat (mV)                   at least 50       343      217      405
+Peaking time, trimmed code (us)                2.85 to 3.15      3.04     3.11     2.98
+Pulse pair, trimmed code (%)                   at most 1         0.15     0.20     0.18
+Room of baselines, 8 tau codes (mV)            at least 50                69       162
+Pedestal DAC DNL (LSB)                         at most 0.5       0.035    0.031    0.049
 =============================================  ================  =======  =======  =======
 
 The ENC at out is read in track mode, where the follower's bandwidth of
 about 1.5 MHz also filters the shaper's noise above it, so it reads below
 the shaper's figure. A hold freezes that noise on CH in full. The same
-bench gives the ENC on CH, integrated to 10 GHz, as 1194, 1102 and 1265 e-,
+bench gives the ENC on CH, integrated to 10 GHz, as 1149, 1052 and 1229 e-,
 which is the figure that a held sample carries (section 6). The held
 output shifts by 0.96 mV per mV of vdd_in at DC at every corner, and by
 0.88, 0.67 and 1.12 mV per mV at 100 kHz (supply bench, same run,
 section 8.1).
 
-The pole-zero residual 20 us after 300 fC is at most 0.17 % of the peak over
+The pole-zero residual 20 us after 300 fC is at most 0.18 % of the peak over
 30 mismatch samples at tt (limit 1 %).
 
 4.3 Crossings
 -------------
 
-The crossings of process, supply, temperature and passives were run once
-outside CI (`make crossings` of 2026-12-22 on commit ce0c029, doc/crossings.rst).
-Every row holds at every crossing but the peaking time, which misses its
-window at three of the four crossings of the passives against the
-transistors (2.136, 4.156 and 3.896 us). At ff, 1.89 V, 85 C with high
-passives, the slowest crossing, the pulse pair reads 0.28 % (limit 1 %),
-the return 20 us after 300 fC 0.26 % (stretch limit 1 %) and the held ENC
-1304 e-. Section 11 gives the reasons for the misses.
+The crossings of process, supply, temperature and passives were last run
+whole on the channel before the trims (`make crossings` of 2026-12-22 on
+commit ce0c029, doc/crossings.rst). Every row held at every crossing but the
+peaking time. On the trim circuits (commit 269d791) the trim rows were run
+at every crossing, four corners in a `make crossings` run that was stopped
+there and the other seven by `signoff sim crossings/umbcsa_crossings.toml
+tau_trim trim_levels`. The table below gives the untrimmed peak, the code
+that the search picks, the trimmed peak, the pulse pair at that code and
+the least room of the baselines over the eight codes.
+
+==============  ===========  ====  ===========  ==========  ===========
+Corner          Untrimmed    Code  Trimmed      Pulse pair  Room of the
+                peak (us)          peak (us)    (%)         baselines
+                                                            (mV)
+==============  ===========  ====  ===========  ==========  ===========
+tt              3.036        4     3.036        0.15        255
+ss_cold         3.621        2     3.106        0.20        69
+ff_hot          2.466        6     2.976        0.18        162
+tt_cold         2.911        4     2.911        0.17        154
+tt_hot          3.146        3     2.921        0.20        196
+ss_cold_nom     2.826        5     3.111        0.15        57
+ff_hot_low      2.481        6     2.996        0.19        188
+ss_cold_lowrc   2.141        7     2.881        0.14        53
+ff_cold_lowrc   2.271        7     3.061        0.19        242
+ff_hot_highrc   4.146        0     3.111        0.25        129
+ss_hot_highrc   3.901        0     2.946        0.16        187
+==============  ===========  ====  ===========  ==========  ===========
+
+After trim every crossing peaks within 2.85 to 3.15 us and holds the pulse
+pair. Before trim three crossings miss the window of the peaking row, which
+is the kit's spread that the trim is for (section 11).
 
 5 Model
 =======
@@ -329,9 +416,9 @@ section 4.1. The table below gives them.
 ==================================================  =======  =======  =======
 ENC (e- rms)                                        tt       ss_cold  ff_hot
 ==================================================  =======  =======  =======
-Shaper output (row enc)                             1171     1080     1242
-Held output in track mode (row enc_held)            1160     1068     1230
-Hold capacitor, integrated to 10 GHz                1194     1102     1265
+Shaper output (row enc)                             1125     1029     1206
+Held output in track mode (row enc_held)            1127     1033     1205
+Hold capacitor, integrated to 10 GHz                1149     1052     1229
 ==================================================  =======  =======  =======
 
 In track mode the follower's bandwidth filters the shaper's noise above
@@ -342,6 +429,15 @@ benches before and after the noise work are given in the noise notes
 (Noise of the channel, design notes). At tt the largest are the input
 array (642 e-), the fold sinks (308 e-), the cascode load source (189 e-)
 and the devices of the shaper amplifier (158 to 180 e- each).
+
+The pedestal current now reaches pz through the filter of ped_dac (section
+3.5), which took the ENC at the shaper from 1173 to 1125 e- at tt. In the
+enc bench's log at tt, Mo, the device that drives Iped into pz, gives
+289 e-, the filter's resistor devices 121 e- and the DAC string's 32 units
+in circuit at the untrimmed code 89 e- (99 and 78 e- at ss_cold and
+ff_hot, against an aim of 100 e-). A code near 63 puts all 63 units in
+circuit, and by their count their share would then rise to about 125 e-,
+which no run has measured.
 
 7 Linearity
 ===========
@@ -576,13 +672,18 @@ Magic decks and an LVS match of 268 devices (`make signoff` of
 11 Not met
 ==========
 
-The peaking time misses its window at three of the four crossings of the
-passives against the transistors: 2.136 us at ss, 1.71 V, -40 C with low
-passives, 4.156 us at ff, 1.89 V, 85 C with high passives and 3.896 us at
-ss, 1.71 V, 85 C with high passives, while ff, 1.89 V, -40 C with low
-passives reads 2.266 us (`make crossings` on commit ce0c029). R C spans
-0.71 to 1.37 times its typical value between them, 1.94 : 1 against the
-1.67 : 1 of the window, so no centring of tau0 holds both ends and a
-peaking trim is needed there.
+Before trim the peaking time misses its window at three of the four
+crossings of the passives against the transistors: 2.141 us at ss, 1.71 V,
+-40 C with low passives, 4.146 us at ff, 1.89 V, 85 C with high passives and
+3.901 us at ss, 1.71 V, 85 C with high passives (tau_trim bench at the
+crossings on commit 269d791, section 4.3). R C spans 0.71 to 1.37 times its
+typical value between them, so no centring of tau0 holds both ends. At the
+code of the trim search every crossing meets 2.85 to 3.15 us, so these
+misses stand only as the floor of the kit's spread before trim.
 
-This stands in signoff/pending with that reason.
+The whole crossings run and the records of sections 5, 7 and 8 were not
+run again on the trim circuits. Those sections give the runs on commit
+ce0c029 (and 905ff9c for the baseline shares), before the trims, and the
+rows of section 4 come from the CI run on the trim circuits.
+
+Both stand in signoff/pending with these reasons.

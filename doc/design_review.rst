@@ -496,3 +496,50 @@ row says otherwise. The figures after the fix come from `make signoff` of
        keep the count given in datasheet section 8.8.
      - Rows function_typical, function_corners, inl, test_mode and
        pulse_pair in CI, and the hold delay scan record.
+
+6 Trims of the plan review
+==========================
+
+Findings 15 and 16 of the review of the plan after the specification
+concern the trims, which were built after the rows above. The figures of
+the fixes come from the clean-clone CI run of commit debfbaa named in the
+README, and from the tau_trim bench at the crossings on commit 269d791,
+which has the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The peaking trim must switch Rfb, and the PZ baseline is vref less
+       Iped Rfb, so with a fixed Iped each code moves the baseline. On the
+       trimmed strings with Iped still fixed, the PZ baseline at tt fell
+       from 0.671 V at code 0 to 0.408 V at code 7, and to 0.253 V at code
+       7 at ss_cold, below ota_p's 0.3 V floor (trim_levels bench at
+       ss_cold, margin -47 mV).
+     - serious
+     - Iped is vtop over Rrep, a replica of half of Rfb on the same code,
+       held by an amplifier, and vtop is the bias current on Rfix, a copy
+       of Rrep fixed at the untrimmed code. The pedestal DAC moves vtop,
+       so its step at pz also holds at every code. The PZ baseline now
+       moves by 5.5 mV over the eight codes at tt.
+     - Row trim_levels (at least 50 mV of room at ss_cold and ff_hot) in
+       CI, and the planted fault ped_replica_fixed_code, which ties Rrep
+       to the untrimmed code and is caught by that row.
+   * - 36
+     - Five pedestal bits over 4 sigma on either side leave an LSB whose
+       quantisation alone is 1.2 mV sigma at the sigma planned behind a
+       gain stage.
+     - serious
+     - ped_trim[5:0], 6'b100000 untrimmed. No gain stage was added, and
+       the baseline sigma is 4.52 mV at out, so the DAC's range of about
+       25 mV on either side at pz covers more than 5 sigma, with an LSB of
+       0.82 mV at tt. After trim the spread is 0.24 mV sigma.
+     - Rows baseline_trimmed (at most 1 mV sigma over 30 samples after
+       trim) and ped_dac_dnl (at most 0.5 LSB at every corner) in CI.
+

@@ -101,3 +101,29 @@ judges, is not run by `signoff run` (its note lists it with powerup and
 pulse), so it costs CI nothing. Together the others add about 2.9 CPU
 minutes to CI (three corners of enc_held and supply and two of power, from
 the figures above).
+
+4 CPU cost of the trim benches
+==============================
+
+The trim benches were timed with `signoff sim` at single corners while
+they were written (user plus sys, including signoff's own start of about
+12 s a bench). The model bench gained a second whole-channel run and the
+block decks of the eight codes.
+
+===========  ==================================================  ================
+Bench        What it runs                                        CPU
+===========  ==================================================  ================
+tau_trim     eight 12 us transients of the front end in one      about 3 min a
+             run, a tracked and a pulse-pair channel run         corner
+trim_levels  eight operating points of the front end             25 to 29 s
+ped_dac      64 operating points of the bias cell and ped_dac    about 15 s
+ped_trim     five or six operating points of one die             about 10 s a
+                                                                 sample
+model        as before, plus the eight codes' block runs and     about 80 s a
+             a channel run at the trimmed code                   corner more
+===========  ==================================================  ================
+
+Together they add about 22 CPU minutes to CI: three corners of tau_trim
+and of the model's additions, two of trim_levels and 30 samples of
+ped_trim, besides the planted fault, which reruns trim_levels at its two
+corners.

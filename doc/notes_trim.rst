@@ -60,12 +60,26 @@ peak) gave the scale that puts each peak at 3.0 us, from 0.625 at ff,
 passives. A range of 0.73 to 1.42 with steps of 1.10 leaves both ends out,
 so the range is 0.66 to 1.45, with steps of 1.11 below code 4 and 1.13
 above it. The peak moves by 0.75 % for each 1 % of scale at tt, so the
-largest step leaves a trimmed peak at most 4.7 % from 3.0 us.
+largest step leaves a trimmed peak at most 4.7 % from 3.0 us. At the
+three corners and eight crossings the search's peaks lie between 2.881 and
+3.111 us (tau_trim bench on commit 269d791, datasheet section 4.3).
 
-3 Design failures
+3 Pedestal current
+==================
+
+Iped is Vtop over Rrep, a replica of half of Rfb on the same code, so Iped
+Rfb holds at every code. ped_dac holds the amplifier that sets it, the
+filter that keeps its noise off pz and the pedestal DAC, which moves Vtop
+(Pedestal DAC and Iped replica, design notes). Rrep, and Rfix, its copy at
+the untrimmed code, are rtrim strings in the pedestal level of
+spice/pz_stage.spice. Over the eight codes the PZ baseline moves by 5.5 mV
+at tt, and the least room of the baselines to their ranges is 69 mV at
+ss_cold and 162 mV at ff_hot (row trim_levels, CI run of the README).
+
+4 Design failures
 =================
 
-3.1 Tap gates on the shaper's capacitor node
+4.1 Tap gates on the shaper's capacitor node
 --------------------------------------------
 
 The first cut gave R2's gates the same W 12 um nfet and W 24 um pfet at
@@ -75,3 +89,15 @@ with its peak 10 ns later (peaking bench at tt, 68.72 mV against 69.96 mV
 on the channel before the trim). At the shaper's 0.5 V only the nfet
 conducts, so the pfets are now W 2 um and R2's nfets W 10 um. The pulse is
 then 0.7 % below its former height and 5 ns later (69.39 mV, 3.0355 us).
+
+4.2 Pedestal current fixed against a trimmed Rfb
+------------------------------------------------
+
+With the strings in place and Iped still the bias cell's fixed current,
+the PZ baseline followed the code from 0.671 V at code 0 to 0.408 V at code
+7 at tt, and reached 0.253 V at code 7 at ss_cold, below ota_p's 0.3 V
+floor (trim_levels bench, margin -47 mV at ss_cold). Iped now comes from
+the replica of section 3, and the planted fault ped_replica_fixed_code,
+which ties Rrep to the untrimmed code, brings the same failure back (-57 mV
+at ss_cold).
+

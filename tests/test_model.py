@@ -265,11 +265,12 @@ def test_the_held_signal_at_the_trimmed_code_is_compared_with_the_channel():
     assert figures["trimmed_error_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_a_channel_whose_peak_ignores_the_code_fails():
+def test_a_channel_whose_peak_ignores_the_code_gives_no_trimmed_figure(capsys):
     channel, _ = coded_channel()
     untrimmed, trimmed = trimmed_logs(channel, 3, 0.0)
-    with pytest.raises(measure.MeasureError, match="did not reach the channel"):
-        model_bench.evaluate_code(channel, 3, untrimmed, trimmed)
+    figures = model_bench.evaluate_code(channel, 3, untrimmed, trimmed)
+    assert "trimmed_error_pct" not in figures
+    assert "did not reach the channel" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------

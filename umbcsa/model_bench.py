@@ -248,9 +248,12 @@ def evaluate_code(channel, code, untrimmed_log, trimmed_log):
     # A tau_code setting that the channel deck drops would leave its peak in place.
     model_shift_s = peaking_s[code] - peaking_s[UNTRIMMED_CODE]
     channel_shift_s = (transistors["peak_after_us"] - untrimmed["peak_after_us"]) * 1e-6
+    # Only the trimmed figures are withheld then, so that the untrimmed
+    # comparison still judges the channel's own wiring.
     if channel_shift_s / model_shift_s < 0.5:
-        raise measure.MeasureError(f"the channel's peak moves {channel_shift_s * 1e6:.3f} us at code {code} and the "
-                                   f"model's {model_shift_s * 1e6:.3f} us, so the code did not reach the channel")
+        print(f"Error: the channel's peak moves {channel_shift_s * 1e6:.3f} us at code {code} and the model's "
+              f"{model_shift_s * 1e6:.3f} us, so the code did not reach the channel", file=sys.stderr)
+        return {f"peaking_code{index}_us": value * 1e6 for index, value in enumerate(peaking_s)}
 
     held_v = model.held_signal(model.at_code(channel, code), charge, transistors["hold_after_us"] * 1e-6)
     figures = {f"peaking_code{index}_us": value * 1e6 for index, value in enumerate(peaking_s)}

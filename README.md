@@ -33,7 +33,7 @@ SystemVerilog sequencer runs the hold and the test mode.
 ## Results
 
 The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
-which ends in `make test`) of 2026-12-22 on commit 3e19019 (signoff 1.6c),
+which ends in `make test`) of 2026-12-22 on commit debfbaa (signoff 1.6c),
 which ran `signoff run` on signoff/csa.toml and signoff/umbcsa.toml, and
 both ended in SIGNOFF PASS.
 In the channel the charge amplifier core (csa) is simulated from its
@@ -45,33 +45,39 @@ figure is the bench's worst at the corner named. The corners are tt
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1171 | 1080 | 1242 | met |
-| ENC, stretch | at most 1800 e- | 1171 | 1080 | 1242 | met |
-| Peaking time | 2.25 to 3.75 us | 3.03 | 3.62 | 2.47 | met |
-| INL, 0 to 300 fC, held | at most 2 % | 0.063 | 0.035 | 0.096 | met |
+| ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1125 | 1029 | 1206 | met |
+| ENC, stretch | at most 1800 e- | 1125 | 1029 | 1206 | met |
+| Peaking time | 2.25 to 3.75 us | 3.04 | 3.62 | 2.47 | met |
+| INL, 0 to 300 fC, held | at most 2 % | 0.086 | 0.037 | 0.137 | met |
 | CSA loop phase margin, channel | at least 60 deg | 92.3 | 92.3 | 92.3 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
-| Baseline sigma, 30 samples | at most 25 mV | 4.63 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.010 | 0.103 | 0.018 | met |
-| Power | at most 1.2 mW | 0.879 | | | met (tt) |
+| Baseline sigma, 30 samples | at most 25 mV | 4.52 | | | met (tt) |
+| Test mode against external charge | at most 3 % | 0.020 | 0.107 | 0.009 | met |
+| Power | at most 1.2 mW | 0.882 | | | met (tt) |
 | Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.10 | 0.11 | met |
-| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.671 | 0.596 | 0.764 | met |
-| PZ stage loop phase margin | at least 45 deg | 71.4 | 79.3 | 63.3 | met |
-| Shaper loop phase margin | at least 45 deg | 73.6 | 76.8 | 70.7 | met |
-| Bias start-up, ramp and zero-current | at most 50 us | 3.1 | 3.2 | 2.9 | met |
-| Power at every corner | at most 1.2 mW | 0.879 | 0.652 | 1.129 | met |
-| ENC at the held output, track mode | at most 1800 e- | 1160 | 1068 | 1230 | met |
-| Test kept during a pulse against one kept during the guard | at most 3 % | 0.11 | 0.09 | 0.09 | met |
+| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.666 | 0.591 | 0.757 | met |
+| PZ stage loop phase margin | at least 45 deg | 71.2 | 79.1 | 63.2 | met |
+| Shaper loop phase margin | at least 45 deg | 73.3 | 76.4 | 70.3 | met |
+| Bias start-up, ramp and zero-current | at most 50 us | 2.9 | 3.0 | 2.7 | met |
+| Power at every corner | at most 1.2 mW | 0.882 | 0.654 | 1.133 | met |
+| ENC at the held output, track mode | at most 1800 e- | 1127 | 1033 | 1205 | met |
+| Test kept during a pulse against one kept during the guard | at most 3 % | 0.11 | 0.09 | 0.08 | met |
 | Plate return from 1.5 V | at most 200 us | 109 | 134 | 79 | met |
 | Plate return from 0.5 V | at least 20 us | 43.5 | 51.7 | 32.7 | met |
 | CSA loop gain at 10 Hz | at least 74 dB | 81.3 | 81.3 | 79.5 | met |
-| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.15 | 0.17 | 0.11 | met |
-| Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.17 | | | met (tt) |
+| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.15 | 0.19 | 0.21 | met |
+| Peaking time at the trimmed code | 2.85 to 3.15 us | 3.04 | 3.11 | 2.98 | met |
+| Second of two pulses, at the trimmed code | at most 1 % | 0.15 | 0.20 | 0.18 | met |
+| Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.18 | | | met (tt) |
 | ota_n least Vds - Vdsat | at least 50 mV | 226 | 208 | 245 | met |
-| ota_p least Vds - Vdsat | at least 50 mV | 343 | 223 | 405 | met |
-| Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.45 | 1.62 | 1.47 | met |
-| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.099 | 0.104 | 0.096 | met |
-| Model against transistors, held 100 fC | at most 3 % | 0.78 | 1.27 | 0.85 | met |
+| ota_p least Vds - Vdsat | at least 50 mV | 343 | 217 | 405 | met |
+| Room of the baselines over the eight tau codes | at least 50 mV | | 69 | 162 | met (ss_cold, ff_hot) |
+| Pedestal DAC DNL | at most 0.5 LSB | 0.035 | 0.031 | 0.049 | met |
+| Baseline sigma after the pedestal trim, 30 samples | at most 1 mV | 0.24 | | | met (tt) |
+| Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.43 | 1.63 | 1.45 | met |
+| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.102 | 0.114 | 0.100 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.78 | 1.38 | 0.89 | met |
+| Model against transistors, trimmed code | at most 3 % | 0.74 | 0.41 | 0.90 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
@@ -81,7 +87,7 @@ figure is the bench's worst at the corner named. The corners are tt
 The ENC at the held output is read in track mode, where the follower's
 bandwidth also filters the shaper's noise above about 1.5 MHz. A hold
 freezes that noise on CH in full, and the enc_held bench prints the ENC on
-CH beside its row: 1194, 1102 and 1265 e- at tt, ss_cold and ff_hot, about
+CH beside its row: 1149, 1052 and 1229 e- at tt, ss_cold and ff_hot, about
 2 % above the shaper's (doc/notes_noise.rst).
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
@@ -96,12 +102,23 @@ The testbench and the flow run once, at the corner tt of the table,
 because Icarus has no corner and the flow times its own slow and fast
 Liberty corners.
 
-At the crossings of process, supply, temperature and passives every row is
-met except the peaking time with the passives against the transistors
-(2.136 us to 4.156 us), which no centring of the time constant can hold
-([doc/crossings.rst](doc/crossings.rst), `make crossings` of 2026-12-22 on
-commit ce0c029, extracted core). It stands in
-[signoff/pending](signoff/pending) with its reason.
+Two static codes trim a die after test: tau_trim[2:0] scales the three
+time constants together (0.66 to 1.45 in steps of 1.11 to 1.13, 3'b100
+untrimmed), and ped_trim[5:0] moves the baseline in steps of about 0.82 mV
+(6'b100000 untrimmed). Every row of the specification reads the untrimmed
+codes. The trim rows come from the tau_trim search, the trim_levels,
+ped_dac and ped_trim benches, in the same run. The pedestal current comes
+from a replica of the trimmed feedback resistor, so the baseline holds at
+every tau code (datasheet section 3.5).
+
+Before trim the peaking time misses its window at three crossings of the
+passives against the transistors (2.141 to 4.146 us), the kit's spread that
+the trim is for. At the code of the search every crossing peaks within
+2.85 to 3.15 us and holds the pulse pair (datasheet section 4.3, tau_trim
+bench at the crossings on commit 269d791). The whole crossings run
+([doc/crossings.rst](doc/crossings.rst)) and the records were last run
+before the trims, on commit ce0c029, and stand in
+[signoff/pending](signoff/pending) with that reason.
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
@@ -158,7 +175,7 @@ The records run outside CI, and each writes its own document:
 
 | Target | Writes | Run time on 8 cores |
 |---|---|---|
-| `make crossings` | doc/crossings.rst | about 23 minutes (127 CPU minutes) |
+| `make crossings` | doc/crossings.rst | about 23 minutes (127 CPU minutes) before the trim rows, which add about 3 CPU minutes a corner |
 | `make records` | doc/records.rst | about 44 minutes (2 runs at once, 81 CPU minutes) |
 | `make records-supply` | supply rejection, both detector returns, in doc/records.rst | about 1 minute |
 | `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
@@ -174,9 +191,9 @@ The records run outside CI, and each writes its own document:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: csa, csa_filter, ota_n, ota_p, sample_hold, injection, bias |
+| xschem/ | leaf cells: csa, csa_filter, ota_n, ota_p, sample_hold, injection, bias, ped_dac (generated by tools/ped_dac_schematic.py) |
 | layout/ | Magic scripts that draw and extract the csa core |
-| spice/ | pz_stage, shaper, sequencer_io and channel, hand-written |
+| spice/ | trim (trimmed strings and decoder), pz_stage, shaper, sequencer_io and channel, hand-written |
 | rtl/ | sequencer.sv, its d_cosim top, and its testbench and reset test in tb/ |
 | flow/ | OpenROAD flow settings, constraints and timing script of the sequencer |
 | benches/ | one ngspice deck for each row, shared includes in inc/, the model's block decks in model/ and the records' decks in records/ |
@@ -184,5 +201,5 @@ The records run outside CI, and each writes its own document:
 | signoff/ | configurations of the channel and the drawn core, the locked limits and the pending list |
 | crossings/, records/ | configurations of the crossings and the records, outside CI |
 | tests/ | pytest suite, its cases and the planted faults |
-| tools/ | the crossings, records and model-records runs, and the plot scripts |
+| tools/ | the crossings, records and model-records runs, the plot scripts and the ped_dac schematic's generator |
 | doc/ | datasheet, plan review record and design notes |
