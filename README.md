@@ -34,8 +34,9 @@ SystemVerilog sequencer runs the hold and the test mode.
 
 The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
 which ends in `make test`) of 2026-12-22 on commit debfbaa (signoff 1.6c),
-which ran `signoff run` on signoff/csa.toml and signoff/umbcsa.toml, and
-both ended in SIGNOFF PASS.
+which ran `signoff run` on signoff/csa.toml (SIGNOFF PASS) and
+signoff/umbcsa.toml, whose 36 rows all passed (its faults are discussed
+under Use below).
 In the channel the charge amplifier core (csa) is simulated from its
 extracted layout (capacitance only), and every other block from its
 schematic netlist. Every bench models the detector returned to vdd_in. Each
@@ -159,10 +160,18 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what the project uses and then calls
-`make test`. A clean-clone CI of commit 3e19019 (empty HOME, `CI=true`,
-2026-12-22) took 14.5 minutes wall on 8 cores and 70.5 CPU minutes (user
-69.0 plus sys 1.5, measured with `time`), against a budget of 150 CPU
-minutes, which holds a CI machine of 2 cores to about 75 minutes.
+`make test`. A clean-clone CI of commit debfbaa (empty HOME, `CI=true`,
+2026-12-22) took 24.4 minutes wall on 8 cores and 139.4 CPU minutes (user
+137.2 plus sys 2.2, measured with `time`), against a budget of 150 CPU
+minutes. Its spec rows all passed, and the planted fault
+channel_hold_from_pz was not caught there, because the model bench then
+voided all of its figures when the trimmed code seemed not to reach the
+channel. On commit ba42a22 the bench withholds only its trimmed figures,
+and `signoff run signoff/umbcsa.toml --only faults` of a clean clone was
+started again. Under that fault the model bench now prints peak_error_pct
+= 99.6, 99.5 and 99.3 % at tt, ss_cold and ff_hot (limit 3 %), but the
+run's last line had not come when this was written. The whole CI was not
+run again on ba42a22.
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
 compiles the sequencer for d_cosim, `make flow` runs it through the
