@@ -270,7 +270,10 @@ def test_a_channel_whose_peak_ignores_the_code_gives_no_trimmed_figure(capsys):
     untrimmed, trimmed = trimmed_logs(channel, 3, 0.0)
     figures = model_bench.evaluate_code(channel, 3, untrimmed, trimmed)
     assert "trimmed_error_pct" not in figures
-    assert "did not reach the channel" in capsys.readouterr().err
+    said = capsys.readouterr().err
+    assert "did not reach the channel" in said
+    # A line that starts "Error:" would void the untrimmed figures too.
+    assert not any(line.startswith("Error:") for line in said.splitlines())
 
 
 # ------------------------------------------------------------------

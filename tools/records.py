@@ -79,6 +79,7 @@ RECORDS = {
     "powerup": [Run("powerup", corner) for corner in CORNERS],
     "hold_scan": [Run("channel", corner) for corner in CORNERS],
     "trig_delay": [Run("trig_delay", "tt", "delay_us", delay) for delay in TRIG_DELAYS_US],
+    "trim_change": [Run("trim_change", corner) for corner in CORNERS],
 }
 
 
@@ -548,9 +549,33 @@ def trig_delay_section(record):
     return text + failure_list(record)
 
 
+def trim_change_section(record):
+    text = heading(10, "Change of the peaking-time code")
+    text += ["Both supplies ramp from 0 V over 100 us with tau_trim at 3'b000, the shortest peaking",
+             "time, and the sample-and-hold tracks into 2 pF. At 6 ms every code bit rises to 1",
+             "(3'b111, the longest). A second run powers up at 3'b111. The settling time counts from",
+             "the code change to the last instant at which out lies more than 1 mV from the level",
+             "that the run ends at, and the power-up times count from the end of the ramp to the",
+             "same 1 mV. The time step is 2 us, which sets the resolution of each time.", ""]
+    if not record.present:
+        return text + not_run(record)
+    text += stamp_text(record)
+    text += ["The level of out and the times are given below.", ""]
+    lines = []
+    for corner in CORNERS:
+        run = record.find("trim_change", corner)
+        lines.append([corner, record.cell(run, "powerup_code0_us", 3), record.cell(run, "change_mv", 3),
+                      record.cell(run, "settle_us", 3), record.cell(run, "powerup_code7_us", 3),
+                      record.cell(run, "powerup_code7_v", 4)])
+    text += table(["Corner", "Power-up at 3'b000 (us)", "Level change at the switch (mV)", "Settled after the switch (us)",
+                   "Power-up at 3'b111 (us)", "Level at 3'b111 (V)"], lines, [12, 16, 18, 18, 16, 16])
+    return text + failure_list(record)
+
+
 SECTIONS = {"supply": supply_section, "leakage": leakage_section, "overload": overload_section,
             "phases": phases_section, "temperature": temperature_section, "powerup": powerup_section,
-            "hold_scan": hold_scan_section, "trig_delay": trig_delay_section}
+            "hold_scan": hold_scan_section, "trig_delay": trig_delay_section,
+            "trim_change": trim_change_section}
 
 
 def write():
