@@ -22,7 +22,10 @@ rtesten test_source test_en 50
 .control
 set num_threads=1
 stop when time = 1u
-tran 5n 277u 0 20n
+* A 50 ns step cap: the clock's edges bound the step in any case, and at
+* tt every figure but error_pct (0.1120 to 0.1125 %) was the same to the
+* printed digits as with 20 ns, in 14 % less time (Benches, design notes).
+tran 5n 277u 0 50n
 meas tran level find v(vdd) at = 0.9u
 let count = 32
 .include inc/hold_bits.inc

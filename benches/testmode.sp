@@ -30,7 +30,10 @@ let tend = 9u
 let tclk = 100n
 let latency = 0
 stop when time = 9.5u
-tran 5n 84u
+* A 20 ns step cap in place of the default 5 ns (the print step): at tt the
+* hold count stayed 30, error_pct moved from 0.0195 to 0.0255 % and
+* the run took 45 % less time (Benches, design notes).
+tran 5n 84u 0 20n
 meas tran level find v(vdd) at = 1u
 meas tran iramp avg i(vinm) from = 1.2u to = 1.8u
 let cinj = abs(iramp) * 1u / 0.1
