@@ -74,6 +74,19 @@ that includes it. That gave count 30 and 0.6713 mV/fC at tt against
 0.6687 mV/fC before (`signoff sim` of the channel bench at tt, same
 netlists).
 
+Step cap of a power-up ramp. The trim_change record ramps both supplies
+over 100 us with a 2 us step cap. At ff_hot with tau_trim at 3'b000 its
+first run stopped at 97.6 us with "Timestep too small" on the node ipdac
+of the front end (`make records` on commit 1166036), while tt and ss_cold
+and the run at 3'b111 ended normally. The same run with a 0.2 us cap
+ended normally, as did one with the 2 us cap and gmin at 1e-14 in place of
+ngspice's 1e-12, and the two gave the same figures within the 2 us
+resolution of the coarser run (4.37 mV level change, 743 to 744 us
+settling, `signoff sim signoff/umbcsa.toml trim_change --corner ff_hot`).
+That points to the step control at the end of the ramp rather than to a
+state of the circuit, which both other runs pass through; both runs of the
+record now take the 0.2 us cap.
+
 3 CPU cost of the benches added for the held output and the supplies
 ====================================================================
 
@@ -127,3 +140,51 @@ Together they add about 22 CPU minutes to CI: three corners of tau_trim
 and of the model's additions, two of trim_levels and 30 samples of
 ped_trim, besides the planted fault, which reruns trim_levels at its two
 corners.
+
+5 Step caps of the baseline, test-mode and repeat benches
+=========================================================
+
+The clean-clone CI of commit 1166036 (2026-12-22, 8 cores, nothing else
+running) took 153.4 CPU minutes (user 150.9 plus sys 2.5, measured with
+`time`), over the budget of 150, against 139.4 for the same benches on
+commit debfbaa. The benches of the two commits are the same. The planted
+fault channel_hold_from_pz reruns the model bench at three corners, about
+20 CPU minutes (the model bench took 6.8 CPU minutes at tt alone,
+`/usr/bin/time` around `signoff sim ... model --corner tt -j 1`), in both
+runs. Where the 14 minutes between the two runs went was not traced.
+
+Three decks ran with ngspice's default step cap, which is the print step
+(5 ns), over long transients: the baseline bench (30 samples), the
+test-mode bench (84 us) and, with a cap of 20 ns, the repeat bench
+(277 us). Each was run at tt with a larger cap beside the CI run's
+figures of the same commit. The table gives what was run (`signoff sim
+signoff/umbcsa.toml BENCH --corner tt`, with other runs on the machine).
+
+=========  ===============  ==================================================  ===================
+Bench      Cap              Figures against the old cap                         CPU at tt
+=========  ===============  ==================================================  ===================
+baseline   5 ns to 20 ns    held_mv within 1 uV in each of 30 samples; sigma    14.0 to 7.3 min (30
+                            4.521700 to 4.521693 mV                             samples)
+testmode   5 ns to 20 ns    hold count 30 both; error_pct 0.0195 to 0.0255 %;   4.7 to 2.6 min
+                            cinj_ff the same (199.948); 50 ns gave the same
+                            figures as 20 ns
+repeat     20 ns to 50 ns   error_pct 0.11199 to 0.11250 %; ramp_us,            9.5 to 8.2 min
+                            ramp_500mv_us, test spacing and CSA lift the same
+                            to the printed digits; 100 ns took 7.7 min
+=========  ===============  ==================================================  ===================
+
+The old CPU figures are the spans from each run's deck to the end of its
+log in the CI run. The new baseline figure is `/usr/bin/time` of its run;
+the test-mode and repeat benches ran together under one `/usr/bin/time`
+(10.8 CPU minutes), split by the same spans. The clock's edges
+every 50 ns break the step in every channel deck, so a larger cap gains
+less than its ratio. The hold count of the test-mode bench is read as the
+sample of the largest tracked level, so with a 20 ns cap it can land one
+count from the 5 ns reading only when the peak lies within about 10 ns of
+the middle of a clock period. In the crossings run of the capped commit
+(section 4.3 of the datasheet) the test-mode bench kept the counts 36 and
+25 of the CI run at ss_cold and ff_hot, and error_pct moved from 0.107 to
+0.076 % and from 0.0091 to 0.0045 %, against its limit of 3 %. The caps
+take about 17 CPU minutes off CI.
+The decks that find a peak for a figure (peaking, tau_trim, channel, pair,
+inl) keep their 5 ns cap.

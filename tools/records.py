@@ -241,6 +241,14 @@ def table(header, lines, widths):
     return out + [""]
 
 
+def corner_table(record, bench, columns, corner_width):
+    """A table of one run of the bench at each of CORNERS; columns are (header, figure, digits, width)."""
+    lines = [[corner, *[record.cell(record.find(bench, corner), figure, digits) for _, figure, digits, _ in columns]]
+             for corner in CORNERS]
+    return table(["Corner", *[header for header, *_ in columns]], lines,
+                 [corner_width, *[width for *_, width in columns]])
+
+
 def heading(number, title):
     text = f"{number} {title}"
     return [text, "=" * len(text), ""]
@@ -446,13 +454,9 @@ def powerup_section(record):
         return text + not_run(record)
     text += stamp_text(record)
     text += ["The settling times are given below.", ""]
-    lines = []
-    for corner in CORNERS:
-        run = record.find("powerup", corner)
-        lines.append([corner, record.cell(run, "settle_ms", 3), record.cell(run, "shaper_settle_ms", 3),
-                      record.cell(run, "input_final_v", 4)])
-    text += table(["Corner", "Input settled (ms)", "Shaper settled (ms)", "Input level (V)"], lines,
-                  [14, 20, 20, 18])
+    text += corner_table(record, "powerup", [("Input settled (ms)", "settle_ms", 3, 20),
+                                             ("Shaper settled (ms)", "shaper_settle_ms", 3, 20),
+                                             ("Input level (V)", "input_final_v", 4, 18)], 14)
     return text + failure_list(record)
 
 
@@ -556,19 +560,16 @@ def trim_change_section(record):
              "(3'b111, the longest). A second run powers up at 3'b111. The settling time counts from",
              "the code change to the last instant at which out lies more than 1 mV from the level",
              "that the run ends at, and the power-up times count from the end of the ramp to the",
-             "same 1 mV. The time step is 2 us, which sets the resolution of each time.", ""]
+             "same 1 mV. The step is capped at 0.2 us, which sets the resolution of each time.", ""]
     if not record.present:
         return text + not_run(record)
     text += stamp_text(record)
     text += ["The level of out and the times are given below.", ""]
-    lines = []
-    for corner in CORNERS:
-        run = record.find("trim_change", corner)
-        lines.append([corner, record.cell(run, "powerup_code0_us", 3), record.cell(run, "change_mv", 3),
-                      record.cell(run, "settle_us", 3), record.cell(run, "powerup_code7_us", 3),
-                      record.cell(run, "powerup_code7_v", 4)])
-    text += table(["Corner", "Power-up at 3'b000 (us)", "Level change at the switch (mV)", "Settled after the switch (us)",
-                   "Power-up at 3'b111 (us)", "Level at 3'b111 (V)"], lines, [12, 16, 18, 18, 16, 16])
+    text += corner_table(record, "trim_change", [("Power-up at 3'b000 (us)", "powerup_code0_us", 3, 16),
+                                                 ("Level change at the switch (mV)", "change_mv", 3, 18),
+                                                 ("Settled after the switch (us)", "settle_us", 3, 18),
+                                                 ("Power-up at 3'b111 (us)", "powerup_code7_us", 3, 16),
+                                                 ("Level at 3'b111 (V)", "powerup_code7_v", 4, 16)], 12)
     return text + failure_list(record)
 
 

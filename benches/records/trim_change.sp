@@ -6,7 +6,9 @@
 * vdd, as a register on vdd would drive them. The first run powers up
 * at tau_code and switches every bit to 1 (code 7) at 6 ms, and
 * the second powers up at code 7. Power-up times count from the end of
-* the ramp. The 2 us step limits settle_us to about 2 us of resolution.
+* the ramp. The 0.2 us step cap sets the resolution of the times; with a
+* 2 us cap the first run stopped on a too-small step at the end of the
+* ramp at ff_hot (Benches, design notes, section 2).
 * Gear integration, as in the powerup bench, because the trapezoidal
 * rule stops on a replica stack node while the bias rises.
 
@@ -54,7 +56,7 @@ set num_threads=1
 
 * power-up at code 0, then the change to code 7
 save v(out)
-tran 1u 8m 0 2u uic
+tran 1u 8m 0 0.2u uic
 meas tran code0_v find v(out) at = 5.99m
 let last = length(time) - 1
 let held = v(out)
@@ -86,7 +88,7 @@ echo settle_us = $&settle_us
 alterparam tau_code = 7
 reset
 save v(out)
-tran 1u 6m 0 2u uic
+tran 1u 6m 0 0.2u uic
 let last = length(time) - 1
 let held = v(out)
 let final_v = held[last]
