@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 CELLS    := csa csa_filter ota_n ota_p sample_hold injection bias ped_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-RECORDS  := supply leakage overload phases temperature powerup hold_scan trig_delay
+RECORDS  := supply leakage overload phases temperature powerup hold_scan trig_delay trim_change
 
 .PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records baseline_shares plots clean
 

@@ -133,7 +133,7 @@ scan keeps the table's count at every corner (hold delay scan, section
 8.8). In a self-triggered system trig follows the charge, and the counting
 edge comes 0.29 us after trig, so the count that meets the peak is two
 less than in the table (28 at tt). A discriminator delay then moves the
-hold past the peak, and 0.5 us of delay costs 4.5 % of the signal at tt
+hold past the peak, and 0.5 us of delay costs 4.4 % of the signal at tt
 (trigger delay record, section 8.9).
 
 3.2 Test mode
@@ -242,6 +242,13 @@ After trim, the baseline spread over 30 mismatch samples at tt is
 0.24 mV sigma (row baseline_trimmed, limit 1 mV), against 4.52 mV
 before trim.
 
+The codes are static, but a change of tau_trim while the channel runs only
+moves the baseline at out. From 3'b000 to 3'b111 it moves by 4.4 to
+5.3 mV, and out is back within 1 mV of its new level 0.53 to 0.74 ms
+later, so a tester waits 1 ms after setting tau_trim before the next step.
+After power-up at either end code out settles within 1 mV in 1.8 to 2.4 ms
+(change of the tau code record, section 8.10).
+
 4 Electrical characteristics
 ============================
 
@@ -332,15 +339,14 @@ The pole-zero residual 20 us after 300 fC is at most 0.18 % of the peak over
 4.3 Crossings
 -------------
 
-The crossings of process, supply, temperature and passives were last run
-whole on the channel before the trims (`make crossings` of 2026-12-22 on
-commit ce0c029, doc/crossings.rst). Every row held at every crossing but the
-peaking time. On the trim circuits (commit 269d791) the trim rows were run
-at every crossing, four corners in a `make crossings` run that was stopped
-there and the other seven by `signoff sim crossings/umbcsa_crossings.toml
-tau_trim trim_levels`. The table below gives the untrimmed peak, the code
-that the search picks, the trimmed peak, the pulse pair at that code and
-the least room of the baselines over the eight codes.
+The crossings of process, supply, temperature and passives were run whole
+on the trim circuits (`make crossings` of 2026-12-23 on commit c6b05e9,
+doc/crossings.rst). Every row held at every crossing but the untrimmed
+peaking time, and the trim rows held at all eleven. The table below gives
+the untrimmed peak, the code that the search picks, the trimmed peak, the
+pulse pair at that code and the least room of the baselines over the
+eight codes. The same figures came from the trim rows at the crossings on
+commit 269d791, which has the same circuits.
 
 ==============  ===========  ====  ===========  ==========  ===========
 Corner          Untrimmed    Code  Trimmed      Pulse pair  Room of the
@@ -362,7 +368,8 @@ ss_hot_highrc   3.901        0     2.946        0.16        187
 
 After trim every crossing peaks within 2.85 to 3.15 us and holds the pulse
 pair. Before trim three crossings miss the window of the peaking row, which
-is the kit's spread that the trim is for (section 11).
+is the kit's spread that the trim is for (section 11). The untrimmed pulse
+pair holds at every crossing, at most 0.29 % (ff_hot_highrc).
 
 5 Model
 =======
@@ -374,30 +381,31 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-22 on commit ce0c029.
+model's figures of `make model_records` of 2026-12-23 on commit c6b05e9,
+at the untrimmed codes.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
-Held 100 fC signal (mV)                  67.65    60.38    77.01
-Held 100 fC signal, transistors (mV)     67.13    59.62    76.36
-Conversion gain (mV/fC)                  0.677    0.604    0.770
+Held 100 fC signal (mV)                  67.15    59.89    76.33
+Held 100 fC signal, transistors (mV)     66.63    59.08    75.66
+Conversion gain (mV/fC)                  0.672    0.599    0.763
 Peaking time at the shaper (us)          3.06     3.65     2.50
-INL, 0 to 300 fC on a 5 fC grid (%)      0.079    0.047    0.101
-ENC at 100 pF (e-)                       1175     1075     1247
-ENC intercept, 0 to 200 pF (e-)          783      788      749
-ENC slope, 0 to 200 pF (e-/pF)           4.41     3.29     5.49
-662 keV FWHM at 100 pF (%)               2.019    2.017    2.020
+INL, 0 to 300 fC on a 5 fC grid (%)      0.080    0.046    0.100
+ENC at 100 pF (e-)                       1127     1024     1209
+ENC intercept, 0 to 200 pF (e-)          702      706      680
+ENC slope, 0 to 200 pF (e-/pF)           4.71     3.57     5.77
+662 keV FWHM at 100 pF (%)               2.018    2.017    2.019
 =======================================  =======  =======  =======
 
-The model's INL lies within 0.02 % of full scale of the transistors'
+The model's INL lies within 0.04 % of full scale of the transistors'
 (section 7), although it holds the shaper linear and takes the gain against
 charge from the pz current and the follower alone. Its fitted parameters
 are in doc/model.rst. The 662 keV line width of Ce:GAGG (57,000
 photons/MeV, APD quantum efficiency 0.8, gain 50, excess noise factor 2.2)
 is set by the photoelectron statistics. With the ENC on the hold capacitor
-(1194, 1102 and 1265 e-, section 6) in place of the shaper's it reads
-2.019 %, 2.018 % and 2.020 % at tt, ss_cold and ff_hot, so the hold path
+(1149, 1052 and 1229 e-, section 6) in place of the shaper's it reads
+2.018 %, 2.017 % and 2.019 % at tt, ss_cold and ff_hot, so the hold path
 leaves it unchanged to the printed digits.
 
 6 Noise
@@ -405,8 +413,8 @@ leaves it unchanged to the printed digits.
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-22 on commit ce0c029). The
-model lies within 1.1 % of the transistors from 20 to 200 pF.
+200 pF (points, `make model_records` of 2026-12-23 on commit c6b05e9). The
+model lies within 1.3 % of the transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png
 
@@ -444,21 +452,23 @@ which no run has measured.
 
 The deviation of the held output from its fitted line is shown below, for
 the inl bench's seven charges of each corner (points, `signoff sim
-signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-22 on commit
-ce0c029, the same circuits as the run of section 4.1, which gave the same
+signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-23 on commit
+c6b05e9, the same circuits as the run of section 4.1, which gave the same
 INL to the printed digits) and for
 the model on a 5 fC grid (dashed, `make model_records`). The transistors'
-INL is at most 0.096 % of full scale.
+INL is at most 0.137 % of full scale, at ff_hot; before the trims it was at
+most 0.096 % (commit ce0c029).
 
 .. image:: img/linearity.png
 
 8 Recorded characteristics
 ==========================
 
-The records below were run outside CI by `make records` (doc/records.rst,
-every record on commit ce0c029 of 2026-12-22), `make model_records` and
-`make baseline_shares`. Each section names its run, and every run of them
-ended normally.
+The records below were run outside CI by `make records` (doc/records.rst:
+every record on commit 1166036 of 2026-12-22 but the change of the tau
+code, which is on commit 260f1ba), `make model_records` and `make
+baseline_shares` (commit c6b05e9). These commits have the same circuits.
+Each section names its run, and every run of them ended normally.
 
 8.1 Supply rejection
 --------------------
@@ -477,19 +487,19 @@ Corner     vdd_in, on       vdd_in, on vss   vdd              Held-output
            vdd_in (fC/mV)   (fC/mV)          (fC/mV)          shift at DC
                                                               (mV/mV)
 =========  ===============  ===============  ===============  ===============
-tt         1.45             147              0.099            0.961
-ss_cold    1.62             148              0.104            0.963
-ff_hot     1.47             147              0.096            0.961
+tt         1.43             147              0.102            0.952
+ss_cold    1.63             147              0.114            0.961
+ff_hot     1.45             147              0.100            0.961
 =========  ===============  ===============  ===============  ===============
 
 With the detector on vdd_in the largest share comes from vref, which is
 drawn from vdd_in and is the reference of the pole-zero stage. The held
-output follows vdd_in by 0.96 mV per mV at DC and by 0.67 to 1.12 mV per mV
-at 100 kHz, and this shift does not decay, so a slow drift of vdd_in moves
+output follows vdd_in by 0.95 to 0.96 mV per mV at DC and by 0.65 to
+1.09 mV per mV at 100 kHz, and this shift does not decay, so a slow drift of vdd_in moves
 the held baseline. A sine of charge and a pulse are compared in these
 figures: the ac output per mV is divided by the peak of out per fC of a
 100 fC pulse. The vss-return figure is the charge that flows into the input
-(100.8 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
+(100.75 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
 hand figure) times 1.46, the gain of the CR-RC2 chain for a sine near its
 centre frequency over its gain for the peak of a pulse. The vss return and
 the shifts come from the supply record.
@@ -497,7 +507,7 @@ the shifts come from the supply record.
 8.2 Detector leakage
 --------------------
 
-From 0 to 5 nA of leakage the conversion gain moves by at most 0.21 % and
+From 0 to 5 nA of leakage the conversion gain moves by at most 0.22 % and
 the held baseline by 2.6 to 3.1 mV per nA at the three corners (leakage
 record). The hold count stays at 30, 36 and 25.
 
@@ -505,16 +515,16 @@ record). The hold count stays at 30, 36 and 25.
 ------------
 
 After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
-after 21.8 us at tt, 21.8 us at ss_cold and 20.9 us at ff_hot, with an
-undershoot of at most 0.22 % of the 100 fC peak. A 100 fC pulse held 20 us
-after the overload reads up to 0.93 % high, and 40 us and 80 us after it
+after 21.8 us at tt, 22.0 us at ss_cold and 20.9 us at ff_hot, with an
+undershoot of at most 0.23 % of the 100 fC peak. A 100 fC pulse held 20 us
+after the overload reads up to 0.95 % high, and 40 us and 80 us after it
 within 0.17 % (overload record).
 
 8.4 Clock phase
 ---------------
 
 At ff_hot, a charge that arrives 0, 25, 50 or 75 ns after its counting
-clock edge is held at 76.310 to 76.349 mV, a spread of 0.05 % of the
+clock edge is held at 75.619 to 75.658 mV, a spread of 0.05 % of the
 signal (clock-phase record).
 
 8.5 Temperature
@@ -527,11 +537,11 @@ output, the gain is the channel bench's held 100 fC.
 ===========  ================  ==================  ========
 Temperature  Peaking time      Conversion gain     ENC
 ===========  ================  ==================  ========
--40 C        2.910 us          0.6702 mV/fC        1044 e-
-0 C          2.981 us          0.6708 mV/fC        1122 e-
-27 C         3.030 us          0.6713 mV/fC        1171 e-
-55 C         3.086 us          0.6719 mV/fC        1218 e-
-85 C         3.146 us          0.6723 mV/fC        1264 e-
+-40 C        2.911 us          0.6640 mV/fC        999 e-
+0 C          2.981 us          0.6652 mV/fC        1076 e-
+27 C         3.036 us          0.6663 mV/fC        1125 e-
+55 C         3.086 us          0.6671 mV/fC        1172 e-
+85 C         3.146 us          0.6671 mV/fC        1218 e-
 ===========  ================  ==================  ========
 
 8.6 Power-up
@@ -549,32 +559,36 @@ split the later rise among the circuits of the noise work.
 ---------------------
 
 The held baseline over 30 mismatch samples at tt was split into the steps
-of the chain, read in track mode before the hold (`make baseline_shares` of
-2026-12-22 on commit 905ff9c, doc/baseline_shares.rst). The share of a step
-is its covariance with the held baseline over the variance of the held
-baseline.
+of the chain, read in track mode before the hold, at the untrimmed codes
+(`make baseline_shares` of 2026-12-23 on commit c6b05e9,
+doc/baseline_shares.rst). The share of a step is its covariance with the
+held baseline over the variance of the held baseline.
 
 =========================================  ==========  =========
 Step                                       Sigma (mV)  Share (%)
 =========================================  ==========  =========
-vref, the CSA's input replica              0.69        0
-ota_n offset (pz - vref)                   0.89        -3
-Iped through Rfb (pz_out - pz)             1.29        3
-Shaper (shaper_out - pz_out)               2.37        34
-Follower in track mode (out - shaper_out)  3.92        65
+vref, the CSA's input replica              0.82        5
+ota_n offset (pz - vref)                   1.29        15
+Iped through Rfb (pz_out - pz)             2.43        25
+Shaper (shaper_out - pz_out)               2.17        22
+Follower in track mode (out - shaper_out)  2.76        33
 Pedestal of the hold                       0.01        0
-Held baseline                              4.63        100
+Held baseline                              4.52        100
 =========================================  ==========  =========
 
-The same record on commit 0a5b452, before the noise work and while each
-merged device of the extracted core drew one unit's mismatch, gave vref
-3.08 mV and a held baseline of 6.47 mV. Giving the merged devices mult
-equal to their M alone took the held baseline to 6.13 mV (plan review
-record, row 29); the rest of the change came with the circuits of the noise
-work. The follower and the shaper amplifier's offset now make up almost all
-of the baseline sigma. The kit gives the bias core's n+ diffusion resistor
-no mismatch term, so its share of the Iped step is not in these runs (Bias
-and injection cells, design notes).
+The same record on commit 905ff9c, before the trims, gave 1.29 mV for the
+Iped step and 3.92 mV for the follower, with the same held baseline of
+4.5 mV within 0.11 mV. Iped now comes from the replica of Rfb through an
+amplifier and the pedestal DAC (section 3.5), whose offsets and resistor
+mismatch enter the Iped step. The other steps moved too. The trim
+circuits, and the new devices' share of each sample's random draws, may
+each explain that; no run has separated the two. Before the noise work, on commit 0a5b452 and while each
+merged device of the extracted core drew one unit's mismatch, the record
+gave vref 3.08 mV and a held baseline of 6.47 mV (plan review record, row
+29). The kit gives the bias core's n+ diffusion resistor no mismatch term,
+so its share of the Iped step is not in these runs (Bias and injection
+cells, design notes). The pedestal trim takes the held baseline to
+0.24 mV sigma (row baseline_trimmed, section 3.5).
 
 8.8 Hold delay scan
 -------------------
@@ -589,14 +603,14 @@ peak of the hold capacitor, both timed from the counting edge.
 =========  =============  ============  ==========  ============
 Corner     Bench count    Tracked peak  Scan count  Scan peak
 =========  =============  ============  ==========  ============
-tt         30             3.042 us      30          3.036 us
-ss_cold    36             3.626 us      36          3.624 us
+tt         30             3.042 us      30          3.038 us
+ss_cold    36             3.626 us      36          3.623 us
 ff_hot     25             2.471 us      25          2.467 us
 =========  =============  ============  ==========  ============
 
 The scan keeps the channel bench's count at every corner, and its peak
-lies 2 to 6 ns before the bench's. One count either side of it holds 0.05 %
-to 0.44 % less, and two counts 0.34 % to 1.34 % less. Before the benches read
+lies 3 to 4 ns before the bench's. One count either side of it holds 0.04 %
+to 0.43 % less, and two counts 0.34 % to 1.33 % less. Before the benches read
 the peak on the hold capacitor they read it on out, which the follower's
 bounded bandwidth delays by about 0.1 us, and they kept 32, 38 and 26, one
 to two counts late (Benches, design notes, section 2).
@@ -612,17 +626,36 @@ in % of its value at zero delay.
 ==========  =================  ================  ==================
 Delay (us)  Hold after charge  Held signal (mV)  Of zero delay (%)
 ==========  =================  ================  ==================
-0           3.093 us           67.098            100.0
-0.1         3.193 us           66.872            99.66
-0.2         3.293 us           66.442            99.02
-0.3         3.393 us           65.825            98.10
-0.4         3.493 us           65.036            96.93
-0.5         3.593 us           64.094            95.52
+0           3.093 us           66.597            100.0
+0.1         3.193 us           66.377            99.67
+0.2         3.293 us           65.955            99.04
+0.3         3.393 us           65.348            98.12
+0.4         3.493 us           64.572            96.96
+0.5         3.593 us           63.644            95.57
 ==========  =================  ================  ==================
 
 A system whose discriminator delay is known can subtract it from hold_dly
 in whole clock periods, and what remains is the walk of the delay about
 its mean.
+
+8.10 Change of the tau code
+---------------------------
+
+Both supplies ramped over 100 us with tau_trim at 3'b000, and at 6 ms
+every code bit rose to 3'b111; a second run powered up at 3'b111 (change
+of the tau code record, with out tracking into 2 pF and the step capped at
+0.2 us). The times count from the code change, or from the end of the
+ramp, to the last instant at which out lies more than 1 mV from the level
+that the run ends at.
+
+=========  ==================  ============  ===============  ==================
+Corner     Power-up at 3'b000  Level change  Settled after    Power-up at 3'b111
+                               at out        the change
+=========  ==================  ============  ===============  ==================
+tt         1.97 ms             5.25 mV       0.65 ms          2.41 ms
+ss_cold    1.83 ms             5.01 mV       0.53 ms          2.30 ms
+ff_hot     1.88 ms             4.37 mV       0.74 ms          2.28 ms
+=========  ==================  ============  ===============  ==================
 
 9 Sequencer
 ===========
@@ -675,15 +708,10 @@ Magic decks and an LVS match of 268 devices (`make signoff` of
 Before trim the peaking time misses its window at three of the four
 crossings of the passives against the transistors: 2.141 us at ss, 1.71 V,
 -40 C with low passives, 4.146 us at ff, 1.89 V, 85 C with high passives and
-3.901 us at ss, 1.71 V, 85 C with high passives (tau_trim bench at the
-crossings on commit 269d791, section 4.3). R C spans 0.71 to 1.37 times its
+3.901 us at ss, 1.71 V, 85 C with high passives (`make crossings` on
+commit c6b05e9, section 4.3). R C spans 0.71 to 1.37 times its
 typical value between them, so no centring of tau0 holds both ends. At the
 code of the trim search every crossing meets 2.85 to 3.15 us, so these
 misses stand only as the floor of the kit's spread before trim.
 
-The whole crossings run and the records of sections 5, 7 and 8 were not
-run again on the trim circuits. Those sections give the runs on commit
-ce0c029 (and 905ff9c for the baseline shares), before the trims, and the
-rows of section 4 come from the CI run on the trim circuits.
-
-Both stand in signoff/pending with these reasons.
+This stands in signoff/pending with this reason.

@@ -33,8 +33,8 @@ and the budgets.
      - tau0 = 1.35 us, so C1 R1 = 4 C2 R2 = 2.7 us.
      - Row peaking_time at every corner in CI, and the crossings run
        (doc/crossings.rst), where three of the four crossings of the
-       passives against the transistors miss (make crossings on commit
-       ce0c029) and are listed in signoff/pending.
+       passives against the transistors miss before trim (make crossings
+       on commit c6b05e9) and are listed in signoff/pending.
    * - 2
      - A fixed hold_dly holds 3.5 % to 6.8 % below the moving peak.
      - serious
@@ -63,8 +63,8 @@ and the budgets.
        the fold headroom.
      - serious
      - Cf 0.6 pF, Cpz 3.6 pF, Cfb 2.4 pF, PZ gain 1.5.
-     - Row inl at every corner, and at the crossings (at most 0.18 %,
-       make crossings on commit ce0c029, doc/crossings.rst).
+     - Row inl at every corner, and at the crossings (at most 0.23 %,
+       make crossings on commit c6b05e9, doc/crossings.rst).
    * - 6
      - A single L = 20 um feedback device saturates near the 2 nA leakage.
      - serious
@@ -289,8 +289,8 @@ the rows that now cover them.
        ff_hot. The feedback replica was re-biased (eight stacks, 60 nA).
      - Rows inl, csa_loop_gain (at least 74 dB at 10 Hz) and pulse_pair
        (two 100 fC pulses 15 us apart, within 1 %) at every corner in CI.
-       INL is at most 0.096 % at the three corners and 0.18 % at the
-       crossings (make crossings on commit ce0c029).
+       INL is at most 0.137 % at the three corners and 0.23 % at the
+       crossings (make crossings on commit c6b05e9).
    * - 19
      - The bodies of Mf and Mz sat on fbk and pz, 0.5 V above shift at full
        scale, so their source junctions were forward-biased (244 nA against
@@ -360,7 +360,7 @@ the rows that now cover them.
        input settled within 1 % 0.44 ms after the ramp at tt (powerup
        bench, extracted core, detector on vss, 2026-12-22). On the present
        channel, with the detector on vdd_in, it settles after 1.54 ms at tt
-       (power-up record, make records on commit ce0c029, extracted core),
+       (power-up record, make records on commit 1166036, extracted core),
        and the datasheet and the CSA notes give that time.
      - The powerup bench, judged by no row, and the power-up record at the
        three corners (1.31 to 1.73 ms for the input, doc/records.rst).
@@ -471,13 +471,13 @@ row says otherwise. The figures after the fix come from `make signoff` of
        only the charge per mV. The vss-return figure of 145 fC per mV was
        not explained against about 101 fC per mV by hand.
      - moderate
-     - The held output follows vdd_in by 0.96 mV per mV at DC and by 0.67
-       to 1.12 mV per mV at 100 kHz, given in the datasheet beside the
-       charge per mV. The charge that flows with a vss return is 100.8 fC
-       per mV at tt, and the rest of the 147 fC per mV that the channel
+     - The held output follows vdd_in by 0.95 to 0.96 mV per mV at DC and
+       by 0.65 to 1.09 mV per mV at 100 kHz, given in the datasheet beside
+       the charge per mV. The charge that flows with a vss return is
+       100.75 fC per mV at tt, and the rest of the 147 fC per mV that the channel
        now reads is the referral: near its centre frequency the CR-RC2
        chain passes a sine with 1.46 times its gain for the peak of a
-       pulse (supply record, make records on commit ce0c029, extracted
+       pulse (supply record, make records on commit 1166036, extracted
        core, other blocks from their schematics).
      - The supply bench at every corner in CI and the supply record.
 

@@ -75,9 +75,9 @@ channel.sp       held 100 fC signal and hold instant of the whole channel, at
 ===============  ===========================================================
 
 The front is fitted to the pz charge against time. Its largest residual
-is 0.92 % to 1.14 % of the input charge at the three corners, about 0.2 %
+is 0.81 % to 1.08 % of the input charge at the three corners, about 0.2 %
 of the pz charge, which is six times larger (front_fit_residual_pct of
-`make model_records` on commit ce0c029). The pole-zero stage is fitted from
+`make model_records` on commit c6b05e9). The pole-zero stage is fitted from
 100 Hz to 1 MHz and the shaper from 100 Hz to 500 kHz. Their largest
 residuals in that band lie near its top, where the Sallen-Key feedthrough
 sets in (section 3 gives the shaper's). Before the noise work both fits lay
@@ -87,7 +87,7 @@ within 1.7 % from 100 Hz to 200 kHz, and that band was not read again.
 ==========
 
 The table below compares the model with the transistors in the model
-bench, from `make model_records` of 2026-12-22 on commit ce0c029 (doc/model.rst),
+bench, from `make model_records` of 2026-12-23 on commit c6b05e9 (doc/model.rst),
 which runs `signoff sim signoff/umbcsa.toml model --corner tt,ss_cold,ff_hot`
 with the csa core from its extracted layout. The ENC and INL of the
 transistors come from the enc and inl benches of `make crossings` on the
@@ -96,20 +96,20 @@ same commit.
 ===================================  =======  =======  =======
 Figure                               tt       ss_cold  ff_hot
 ===================================  =======  =======  =======
-Held 100 fC, model (mV)              67.65    60.38    77.01
-Held 100 fC, transistors (mV)        67.13    59.62    76.36
-Difference (%)                       0.78     1.27     0.85
-ENC at 100 pF, model (e-)            1175     1075     1247
-ENC at 100 pF, enc bench (e-)        1171     1080     1242
-INL, model (%)                       0.079    0.047    0.101
-INL, inl bench (%)                   0.063    0.035    0.096
-Shaper fit, largest residual (%)     20.1     32.8     10.9
+Held 100 fC, model (mV)              67.15    59.89    76.33
+Held 100 fC, transistors (mV)        66.63    59.08    75.66
+Difference (%)                       0.78     1.38     0.89
+ENC at 100 pF, model (e-)            1127     1024     1209
+ENC at 100 pF, enc bench (e-)        1125     1029     1206
+INL, model (%)                       0.080    0.046    0.100
+INL, inl bench (%)                   0.086    0.037    0.137
+Shaper fit, largest residual (%)     20.4     33.2     11.0
 ===================================  =======  =======  =======
 
-The model lies within 1.3 % of the transistors at every corner, and its
+The model lies within 1.4 % of the transistors at every corner, and its
 ENC within 0.5 % of the enc bench. The shaper's fit leaves its largest
-residual at the top of its band (section 5). The model's INL lies within
-0.02 % of full scale of the transistors'. It holds the shaper linear and
+residual at the top of its band (section 2). The model's INL lies within
+0.04 % of full scale of the transistors'. It holds the shaper linear and
 takes the gain against charge from the pz current and the follower alone,
 so the pole-zero stage's own bend reaches it only through its virtual
 ground, which the pz current sees.
@@ -134,10 +134,18 @@ code 4, so that a code other than 4 is always checked. Of two codes equally
 near, the lower is taken. channel.sp then runs again with tau_code set to
 that code, and the model's held 100 fC signal, read at the hold instant of
 that run, is compared with the channel's (row model_trimmed, at most 3 %).
-The bench fails if the model's peaking time does not rise with the code,
-or if the channel's peak moves by less than half of the model's shift
-between code 4 and the trimmed code. Either would mean that the code had
-not reached the circuit.
+The bench fails if the model's peaking time does not rise with the code.
+If the channel's peak moves by less than half of the model's shift between
+code 4 and the trimmed code, the code has not reached the channel: the
+bench then prints a note that says so and withholds its trimmed figures,
+so that row model_trimmed has no value and fails, while the untrimmed
+comparison still judges the channel. The note does not start with
+"Error:", because signoff voids a run that prints such a line, and the
+untrimmed figures with it. The planted fault channel_hold_from_pz went
+uncaught in CI while the bench first ended with an error at that check
+(commit debfbaa) and then printed the withholding as an "Error:" line
+(commit ba42a22); on commit 1166036 model_agreement catches it at 99.3 to
+99.6 % (clean-clone CI of that commit).
 
 The figures below come from
 `signoff sim signoff/umbcsa.toml model --corner C` for tt, ss_cold and

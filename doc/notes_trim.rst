@@ -62,7 +62,8 @@ so the range is 0.66 to 1.45, with steps of 1.11 below code 4 and 1.13
 above it. The peak moves by 0.75 % for each 1 % of scale at tt, so the
 largest step leaves a trimmed peak at most 4.7 % from 3.0 us. At the
 three corners and eight crossings the search's peaks lie between 2.881 and
-3.111 us (tau_trim bench on commit 269d791, datasheet section 4.3).
+3.111 us (tau_trim bench on commit 269d791, and the same in `make crossings`
+on commit c6b05e9, datasheet section 4.3).
 
 3 Pedestal current
 ==================

@@ -565,10 +565,10 @@ def trim_change_section(record):
         return text + not_run(record)
     text += stamp_text(record)
     text += ["The level of out and the times are given below.", ""]
-    text += corner_table(record, "trim_change", [("Power-up at 3'b000 (us)", "powerup_code0_us", 3, 16),
+    text += corner_table(record, "trim_change", [("Power-up at 3'b000 (us)", "powerup_code0_us", 4, 16),
                                                  ("Level change at the switch (mV)", "change_mv", 3, 18),
                                                  ("Settled after the switch (us)", "settle_us", 3, 18),
-                                                 ("Power-up at 3'b111 (us)", "powerup_code7_us", 3, 16),
+                                                 ("Power-up at 3'b111 (us)", "powerup_code7_us", 4, 16),
                                                  ("Level at 3'b111 (V)", "powerup_code7_v", 4, 16)], 12)
     return text + failure_list(record)
 

@@ -115,16 +115,17 @@ every tau code (datasheet section 3.5).
 Before trim the peaking time misses its window at three crossings of the
 passives against the transistors (2.141 to 4.146 us), the kit's spread that
 the trim is for. At the code of the search every crossing peaks within
-2.85 to 3.15 us and holds the pulse pair (datasheet section 4.3, tau_trim
-bench at the crossings on commit 269d791). The whole crossings run
-([doc/crossings.rst](doc/crossings.rst)) and the records were last run
-before the trims, on commit ce0c029, and stand in
-[signoff/pending](signoff/pending) with that reason.
+2.85 to 3.15 us and holds the pulse pair (datasheet section 4.3,
+[doc/crossings.rst](doc/crossings.rst), `make crossings` on commit
+c6b05e9). The untrimmed misses stand in [signoff/pending](signoff/pending)
+as the floor of the kit's spread before trim. The records, the model
+records and the baseline shares were run again on the trim circuits
+(commits 1166036, 260f1ba and c6b05e9, which have the same circuits).
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
 of supply rejection, leakage, overload, clock phase, temperature, power-up,
-the hold delay scan and the trigger delay in
+the hold delay scan, the trigger delay and a change of the tau code in
 [doc/records.rst](doc/records.rst), and the whole description in the
 datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -184,13 +185,14 @@ The records run outside CI, and each writes its own document:
 
 | Target | Writes | Run time on 8 cores |
 |---|---|---|
-| `make crossings` | doc/crossings.rst | about 23 minutes (127 CPU minutes) before the trim rows, which add about 3 CPU minutes a corner |
-| `make records` | doc/records.rst | about 44 minutes (2 runs at once, 81 CPU minutes) |
+| `make crossings` | doc/crossings.rst | 46 minutes (286 CPU minutes) on commit c6b05e9, with `make records` running beside it |
+| `make records` | doc/records.rst | 87 minutes (2 runs at once, 149 CPU minutes) on commit 1166036, with `make crossings` running beside it |
 | `make records-supply` | supply rejection, both detector returns, in doc/records.rst | about 1 minute |
 | `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
 | `make records-trig_delay` | held signal against the trigger delay, in doc/records.rst | about 5.5 minutes |
-| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | about 4.5 minutes |
-| `make baseline_shares` | doc/baseline_shares.rst | about 3 minutes |
+| `make records-trim_change` | out after a change of the tau code and after power-up at codes 0 and 7, in doc/records.rst | 10 minutes (2 runs at once, 15 CPU minutes) on commit 260f1ba |
+| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | 12 minutes (27 CPU minutes) on commit c6b05e9, beside other runs |
+| `make baseline_shares` | doc/baseline_shares.rst | 5.6 minutes (13 CPU minutes) on commit c6b05e9, beside other runs |
 | `make plots` | doc/img/pulse.png, doc/img/linearity.png (after a signoff run and model_records) | about 1 minute |
 
 `$PYTHON_EXE tools/plots/csa_layout.py` draws doc/img/csa_layout.png after
