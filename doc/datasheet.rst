@@ -147,7 +147,7 @@ then returns to vss through a current-limited ramp, slow enough for Mf to
 take the returned charge without driving the CSA output out of its range.
 The ramp reaches 1 % of a 1.5 V step after 109 us at tt, 134 us at ss_cold
 and 79 us at ff_hot, and of a 0.5 V step after 43.5 us, 51.7 us and
-32.7 us (repeat bench, `make signoff` of 2026-12-22 on commit 905ff9c).
+32.7 us (repeat bench, clean-clone CI of 2026-12-23 on commit 7562458).
 
 The sequencer therefore takes no start of either kind for 2000 clock
 periods (200 us) after a test is released, so the least test period is
@@ -205,7 +205,7 @@ pedestal step hold at every tau code, and the codes are set in this order:
    the baseline at two codes, because the DAC is linear.
 
 The scale of each tau code, against code 4, is given below with the
-peaking time of 100 fC at each corner (tau_trim bench, clean-clone CI of commit debfbaa). The code
+peaking time of 100 fC at each corner (tau_trim bench, clean-clone CI of commit 7562458). The code
 that the search picks at a corner is marked with an asterisk.
 
 =====  =======  =========  =========  =========
@@ -256,7 +256,7 @@ After power-up at either end code out settles within 1 mV in 1.8 to 2.4 ms
 -----------------------------
 
 The table below gives the figures of the signoff runs of a clean-clone CI
-(`bash .ci/run`, which ends in `make test`) of 2026-12-22 on commit debfbaa
+(`bash .ci/run`, which ends in `make test`) of 2026-12-23 on commit 7562458
 (signoff 1.6c) at the three corners. The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
@@ -272,7 +272,7 @@ Peaking time (us)                       2.25 to 3.75      3.04     3.62     2.47
 INL, 0 to 300 fC, held (% of FS)        at most 2         0.086    0.037    0.137
 CSA loop phase margin, channel (deg)    at least 60       92.3     92.3     92.3
 CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
-Test mode against Cinj x step (%)       at most 3         0.020    0.107    0.009
+Test mode against Cinj x step (%)       at most 3         0.026    0.076    0.005
 Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.10     0.11
 Conversion gain, held (mV/fC)           0.3 to 2.5        0.666    0.591    0.757
 PZ stage loop phase margin (deg)        at least 45       71.2     79.1     63.2

@@ -502,9 +502,9 @@ row says otherwise. The figures after the fix come from `make signoff` of
 
 Findings 15 and 16 of the review of the plan after the specification
 concern the trims, which were built after the rows above. The figures of
-the fixes come from the clean-clone CI run of commit debfbaa named in the
-README, and from the tau_trim bench at the crossings on commit 269d791,
-which has the same circuits.
+the fixes come from the clean-clone CI run of commit 7562458 named in the
+README, and from `make crossings` on commit c6b05e9, which has the same
+circuits.
 
 .. list-table::
    :header-rows: 1

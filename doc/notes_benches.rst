@@ -185,6 +185,11 @@ the middle of a clock period. In the crossings run of the capped commit
 (section 4.3 of the datasheet) the test-mode bench kept the counts 36 and
 25 of the CI run at ss_cold and ff_hot, and error_pct moved from 0.107 to
 0.076 % and from 0.0091 to 0.0045 %, against its limit of 3 %. The caps
-take about 17 CPU minutes off CI.
+take about 17 CPU minutes off CI by the figures above. The clean-clone CI
+of commit 7562458, with the caps and nothing else running, took 136.3 CPU
+minutes (user 133.8 plus sys 2.6) and 23.0 minutes wall, 17.1 CPU minutes
+less than the run of commit 1166036. It gave the same figures as that run
+but for the baseline sigma, the test-mode error and the kept-test error,
+as above.
 The decks that find a peak for a figure (peaking, tau_trim, channel, pair,
 inl) keep their 5 ns cap.

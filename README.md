@@ -33,7 +33,7 @@ SystemVerilog sequencer runs the hold and the test mode.
 ## Results
 
 The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
-which ends in `make test`) of 2026-12-22 on commit debfbaa (signoff 1.6c),
+which ends in `make test`) of 2026-12-23 on commit 7562458 (signoff 1.6c),
 which ran `signoff run` on signoff/csa.toml (SIGNOFF PASS) and
 signoff/umbcsa.toml, whose 36 rows all passed (its faults are discussed
 under Use below).
@@ -53,7 +53,7 @@ figure is the bench's worst at the corner named. The corners are tt
 | CSA loop phase margin, channel | at least 60 deg | 92.3 | 92.3 | 92.3 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
 | Baseline sigma, 30 samples | at most 25 mV | 4.52 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.020 | 0.107 | 0.009 | met |
+| Test mode against external charge | at most 3 % | 0.026 | 0.076 | 0.005 | met |
 | Power | at most 1.2 mW | 0.882 | | | met (tt) |
 | Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.10 | 0.11 | met |
 | Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.666 | 0.591 | 0.757 | met |
@@ -161,18 +161,17 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what the project uses and then calls
-`make test`. A clean-clone CI of commit debfbaa (empty HOME, `CI=true`,
-2026-12-22) took 24.4 minutes wall on 8 cores and 139.4 CPU minutes (user
-137.2 plus sys 2.2, measured with `time`), against a budget of 150 CPU
-minutes. Its spec rows all passed, and the planted fault
-channel_hold_from_pz was not caught there, because the model bench then
-voided all of its figures when the trimmed code seemed not to reach the
-channel. On commit ba42a22 the bench withholds only its trimmed figures,
-and `signoff run signoff/umbcsa.toml --only faults` of a clean clone was
-started again. Under that fault the model bench now prints peak_error_pct
-= 99.6, 99.5 and 99.3 % at tt, ss_cold and ff_hot (limit 3 %), but the
-run's last line had not come when this was written. The whole CI was not
-run again on ba42a22.
+`make test`. A clean-clone CI of commit 7562458 (empty HOME, `CI=true`,
+2026-12-23) took 23.0 minutes wall on 8 cores and 136.3 CPU minutes (user
+133.8 plus sys 2.6, measured with `time`), against a budget of 150 CPU
+minutes. pytest passed 192 tests, signoff/csa.toml and signoff/umbcsa.toml
+both ended SIGNOFF PASS, and the umbcsa run passed its 36 spec rows and
+caught its four planted faults. The fault channel_hold_from_pz, which
+feeds the sample-and-hold from pz_out, is caught by model_agreement at
+99.3 to 99.6 %. The baseline, test-mode and repeat benches run with a
+larger step cap than before, which took about 17 CPU minutes off CI. The
+largest figure that moved is the test-mode error at ss_cold, from 0.107 to
+0.076 % (doc/notes_benches.rst, section 5).
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
 compiles the sequencer for d_cosim, `make flow` runs it through the
