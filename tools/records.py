@@ -445,19 +445,24 @@ def temperature_section(record):
     return text + failure_list(record)
 
 
-def powerup_section(record):
-    text = heading(7, "Power-up")
-    text += ["Both supplies ramp from 0 V over 100 us in the powerup bench. The input has settled",
-             "when it stays within 1 % of its final level, and the shaper output when it stays",
-             "within 1 mV of its own. Both times count from the end of the ramp.", ""]
+def corner_section(record, number, title, words, caption, bench, columns, corner_width):
+    """A section of words and one table of the bench's run at each of CORNERS."""
+    text = heading(number, title) + words + [""]
     if not record.present:
         return text + not_run(record)
-    text += stamp_text(record)
-    text += ["The settling times are given below.", ""]
-    text += corner_table(record, "powerup", [("Input settled (ms)", "settle_ms", 3, 20),
-                                             ("Shaper settled (ms)", "shaper_settle_ms", 3, 20),
-                                             ("Input level (V)", "input_final_v", 4, 18)], 14)
-    return text + failure_list(record)
+    text += stamp_text(record) + [caption, ""]
+    return text + corner_table(record, bench, columns, corner_width) + failure_list(record)
+
+
+def powerup_section(record):
+    return corner_section(
+        record, 7, "Power-up",
+        ["Both supplies ramp from 0 V over 100 us in the powerup bench. The input has settled",
+         "when it stays within 1 % of its final level, and the shaper output when it stays",
+         "within 1 mV of its own. Both times count from the end of the ramp."],
+        "The settling times are given below.", "powerup",
+        [("Input settled (ms)", "settle_ms", 3, 20), ("Shaper settled (ms)", "shaper_settle_ms", 3, 20),
+         ("Input level (V)", "input_final_v", 4, 18)], 14)
 
 
 def hold_scan_section(record):
@@ -554,23 +559,18 @@ def trig_delay_section(record):
 
 
 def trim_change_section(record):
-    text = heading(10, "Change of the peaking-time code")
-    text += ["Both supplies ramp from 0 V over 100 us with tau_trim at 3'b000, the shortest peaking",
-             "time, and the sample-and-hold tracks into 2 pF. At 6 ms every code bit rises to 1",
-             "(3'b111, the longest). A second run powers up at 3'b111. The settling time counts from",
-             "the code change to the last instant at which out lies more than 1 mV from the level",
-             "that the run ends at, and the power-up times count from the end of the ramp to the",
-             "same 1 mV. The step is capped at 0.2 us, which sets the resolution of each time.", ""]
-    if not record.present:
-        return text + not_run(record)
-    text += stamp_text(record)
-    text += ["The level of out and the times are given below.", ""]
-    text += corner_table(record, "trim_change", [("Power-up at 3'b000 (us)", "powerup_code0_us", 4, 16),
-                                                 ("Level change at the switch (mV)", "change_mv", 3, 18),
-                                                 ("Settled after the switch (us)", "settle_us", 3, 18),
-                                                 ("Power-up at 3'b111 (us)", "powerup_code7_us", 4, 16),
-                                                 ("Level at 3'b111 (V)", "powerup_code7_v", 4, 16)], 12)
-    return text + failure_list(record)
+    return corner_section(
+        record, 10, "Change of the peaking-time code",
+        ["Both supplies ramp from 0 V over 100 us with tau_trim at 3'b000, the shortest peaking",
+         "time, and the sample-and-hold tracks into 2 pF. At 6 ms every code bit rises to 1",
+         "(3'b111, the longest). A second run powers up at 3'b111. The settling time counts from",
+         "the code change to the last instant at which out lies more than 1 mV from the level",
+         "that the run ends at, and the power-up times count from the end of the ramp to the",
+         "same 1 mV. The step is capped at 0.2 us, which sets the resolution of each time."],
+        "The level of out and the times are given below.", "trim_change",
+        [("Power-up at 3'b000 (us)", "powerup_code0_us", 4, 16), ("Level change at the switch (mV)", "change_mv", 3, 18),
+         ("Settled after the switch (us)", "settle_us", 3, 18), ("Power-up at 3'b111 (us)", "powerup_code7_us", 4, 16),
+         ("Level at 3'b111 (V)", "powerup_code7_v", 4, 16)], 12)
 
 
 SECTIONS = {"supply": supply_section, "leakage": leakage_section, "overload": overload_section,
