@@ -15,7 +15,7 @@
 set num_threads=1
 * A 20 ns step cap in place of the default 5 ns (the print step): the held
 * baseline moved by at most 1 uV in 30 samples at tt and its sigma by
-* 0.2 ppm, and the bench takes half the time (Benches, design notes).
+* 1.5 ppm, and the bench takes half the time (Benches, design notes).
 tran 5n 7.5u 0 20n
 meas tran level find v(vdd) at = 1u
 let event = 1

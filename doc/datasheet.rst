@@ -382,7 +382,9 @@ stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
 model's figures of `make model_records` of 2026-12-23 on commit c6b05e9,
-at the untrimmed codes.
+at the untrimmed codes. The transistor line is the same run's whole
+channel, with the csa core from its extracted layout and every other block
+from its schematic.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot

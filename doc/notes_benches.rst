@@ -82,7 +82,8 @@ and the run at 3'b111 ended normally. The same run with a 0.2 us cap
 ended normally, as did one with the 2 us cap and gmin at 1e-14 in place of
 ngspice's 1e-12, and the two gave the same figures within the 2 us
 resolution of the coarser run (4.37 mV level change, 743 to 744 us
-settling, `signoff sim signoff/umbcsa.toml trim_change --corner ff_hot`).
+settling, `signoff sim signoff/umbcsa.toml trim_change --corner ff_hot`,
+csa core extracted, every other block from its schematic).
 That points to the step control at the end of the ramp rather than to a
 state of the circuit, which both other runs pass through; both runs of the
 record now take the 0.2 us cap.
@@ -154,7 +155,9 @@ fault channel_hold_from_pz reruns the model bench at three corners, about
 runs. Where the 14 minutes between the two runs went was not traced.
 
 Three decks ran with ngspice's default step cap, which is the print step
-(5 ns), over long transients: the baseline bench (30 samples), the
+(5 ns), over long transients (every run of this section used the netlists
+that signoff/umbcsa.toml lists: the csa core from its extracted layout,
+every other block from its schematic): the baseline bench (30 samples), the
 test-mode bench (84 us) and, with a cap of 20 ns, the repeat bench
 (277 us). Each was run at tt with a larger cap beside the CI run's
 figures of the same commit. The table gives what was run (`signoff sim

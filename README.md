@@ -164,7 +164,10 @@ CI runs `bash .ci/run`, which installs what the project uses and then calls
 `make test`. A clean-clone CI of commit 7562458 (empty HOME, `CI=true`,
 2026-12-23) took 23.0 minutes wall on 8 cores and 136.3 CPU minutes (user
 133.8 plus sys 2.6, measured with `time`), against a budget of 150 CPU
-minutes. pytest passed 192 tests, signoff/csa.toml and signoff/umbcsa.toml
+minutes, and one of commit 3ce76ce, with the same benches and circuits,
+took 20.7 minutes wall and 121.6 CPU minutes (user 119.2 plus sys 2.3), so
+the same work varies by about 15 CPU minutes from run to run here. Each
+run gave the figures above; pytest passed 192 tests, signoff/csa.toml and signoff/umbcsa.toml
 both ended SIGNOFF PASS, and the umbcsa run passed its 36 spec rows and
 caught its four planted faults. The fault channel_hold_from_pz, which
 feeds the sample-and-hold from pz_out, is caught by model_agreement at
