@@ -17,6 +17,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RECORDS  := supply leakage overload phases temperature powerup hold_scan trig_delay trim_change
 
+.SECONDEXPANSION:
+
 .PHONY: all setup netlists rtl layout flow channel signoff pytest test crossings records $(RECORDS:%=records-%) model_records baseline_shares plots clean
 
 all: netlists rtl layout
@@ -34,23 +36,29 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # ------------------------------------------------------------------
-# Drawn core
+# Drawn leaves
 # ------------------------------------------------------------------
+# One Magic script a leaf in layout/, each writing build/layout/NAME.gds
 
-layout: build/layout/csa_extracted.spice
+LEAVES := $(filter-out lib extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-build/layout/csa.gds: layout/csa.tcl
+layout: $(LEAVES:%=build/layout/%.gds) $(LEAVES:%=build/layout/%_extracted.spice)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl $(wildcard layout/procs/*.tcl)
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	@test -s $@
 
-# the channel's netlist of the core, with parallel units merged; each
+# the channel's netlist of each leaf, with parallel units merged; each
 # merged device then gets mult equal to its M, so that it draws the
 # mismatch of its whole group
-build/layout/csa_extracted.spice: build/layout/csa.gds layout/extract.tcl umbcsa/extraction.py
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null
+schematic = $(firstword $(wildcard spice/leaves/$(1).spice) build/xschem/$(1).spice)
+
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl umbcsa/extraction.py $$(call schematic,$$*)
+	cd build/layout && CELL=$* SCHEMATIC=$(CURDIR)/$(call schematic,$*) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null
 	$(PYTHON) -m umbcsa.extraction $@
-	@grep -q '^.subckt csa in fbk out pz vref vdd vdd_in vss ibn ibp vbpf vbnf vcasn vcasnf$$' $@
+	@grep -q '^.subckt $* ' $@
 
 # ------------------------------------------------------------------
 # Sequencer for d_cosim

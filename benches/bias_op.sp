@@ -12,12 +12,48 @@ iq vdd_in in dc 0
 .control
 set num_threads=1
 op
-set cell = m.xfront.xbias
-let ibn_csa_ua   = abs(@{$cell}.xmcsab.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let ibp_csa_ua   = abs(@{$cell}.xmncsab.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let ibn_otan_ua  = abs(@{$cell}.xmotab.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let ibp_otap_ua  = abs(@{$cell}.xmnotab.msky130_fd_pr__nfet_01v8[id]) * 1e6
-let iped_ua      = abs(@{$cell}.xmpedd.msky130_fd_pr__pfet_01v8[id]) * 1e6
+
+* output devices
+* The schematic's names. Under signoff, python3 -m umbcsa.probes writes
+* each list afresh from the cells simulated: every device with its
+* source or drain on the output.
+set ibn_csa_devices = ( xmcsab.msky130_fd_pr__pfet_01v8 )
+set ibp_csa_devices = ( xmncsaa.msky130_fd_pr__nfet_01v8 )
+set ibn_otan_devices = ( xmotab.msky130_fd_pr__pfet_01v8 )
+set ibp_otap_devices = ( xmnotaa.msky130_fd_pr__nfet_01v8 )
+set iped_devices = ( xmpedd.msky130_fd_pr__pfet_01v8 )
+
+* output currents
+let total = 0
+foreach device $ibn_csa_devices
+  let total = total + abs(@m.xfront.xbias.{$device}[id])
+end
+let ibn_csa_ua = total * 1e6
+
+let total = 0
+foreach device $ibp_csa_devices
+  let total = total + abs(@m.xfront.xbias.{$device}[id])
+end
+let ibp_csa_ua = total * 1e6
+
+let total = 0
+foreach device $ibn_otan_devices
+  let total = total + abs(@m.xfront.xbias.{$device}[id])
+end
+let ibn_otan_ua = total * 1e6
+
+let total = 0
+foreach device $ibp_otap_devices
+  let total = total + abs(@m.xfront.xbias.{$device}[id])
+end
+let ibp_otap_ua = total * 1e6
+
+let total = 0
+foreach device $iped_devices
+  let total = total + abs(@m.xfront.xbias.{$device}[id])
+end
+let iped_ua = total * 1e6
+
 let vdd_ua       = abs(i(vsupply)) * 1e6
 let vdd_in_ua    = abs(i(vsupply_in)) * 1e6
 let vref_v       = v(xfront.vref)

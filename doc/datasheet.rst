@@ -693,14 +693,37 @@ is 15.9 uW at the slow corner and 22.2 uW at the fast one.
 10 Layout
 =========
 
-The charge amplifier core is drawn by a Magic Tcl script from the kit's
-device generators (Charge amplifier, layout notes). The input array of 512
-units surrounds its 17 replica units in a common-centroid grid with a ring
-of dummies, Mf and the Mz stacks are interdigitated in one p-well, and Cf
-and the six Cpz units form a 3 x 3 MIM array with Cf in the centre. The
-cell measures 246.0 um by 251.2 um, with no DRC error in the KLayout and
-Magic decks and an LVS match of 268 devices (`make signoff` of
-2026-12-22). The channel simulates its capacitance-only extraction.
+Every leaf of the channel is drawn by its own Magic Tcl script from the
+kit's device generators (Layout notes, sections 1 and 6). The input array
+of 512 units surrounds its 17 replica units in a common-centroid grid with
+a ring of dummies, Mf and the Mz stacks are interdigitated in one p-well,
+and Cf and the six Cpz units form a 3 x 3 MIM array with Cf in the centre.
+The OTA pairs and mirrors are common-centroid rows with dummies, the DAC's
+63 units form one row in common-centroid order by bit, and C1 and C2 share
+one MIM array with a ring of dummies. Each leaf passes DRC in the KLayout
+and Magic decks, LVS and its own row in a configuration of its own, and
+the channel simulates the capacitance-only extraction of every leaf. The
+leaves measure as in the table below.
+
+============ =============== ==========
+Leaf         Size (um)       Area (um2)
+============ =============== ==========
+csa          246.0 x 251.2   61,798
+csa_filter   260.9 x 218.2   56,920
+ped_dac      225.1 x 233.2   52,480
+sallen_key   173.5 x 298.3   51,746
+bias         215.2 x 178.5   38,412
+ota_p        247.0 x 153.3   37,852
+sample_hold  214.0 x 73.3    15,674
+pz_feedback  55.3 x 109.0    6,024
+ota_n        75.3 x 53.6     4,034
+ped_replica  33.7 x 65.8     2,219 (twice)
+injection    41.3 x 15.1     624
+============ =============== ==========
+
+The leaves total 0.33 mm2. The channel's top level, which places them and
+routes the nets between them, is not drawn yet, and the channel's benches
+carry estimated loads for those nets.
 
 .. image:: img/csa_layout.png
 

@@ -37,7 +37,8 @@ drain of the degenerated device above its source.
 Every output is one mirror step from the core. The sourced outputs are
 PMOS stacks on the gate node of MP1 (pbias), and the sunk outputs are NMOS
 stacks on the gate node of MN3 (nbias), all at the core's channel length.
-The midpoint of each stack carries an estimated wire load of 10 fF.
+The drawn cell is simulated from its extraction, where the stack
+midpoints carry 4 to 42 fF of wiring (Layout notes, section 6.3).
 
 1.2 Start-up
 ------------
@@ -207,7 +208,11 @@ unit carries m equal to mult, as the xschem symbols write it.
 
 At ff_hot the zero-bias start did not converge ("timestep too small")
 while the midpoints of the stacks had no capacitance but their
-junctions. The estimated wire loads on those midpoints fixed it.
+junctions. Estimated wire loads of 10 fF on those midpoints fixed it in
+the schematic. The drawn cell carries 4 to 42 fF of extracted wiring on
+them and starts at every corner (2.70 us at ff_hot in the startup bench,
+with that cell extracted), so the schematic no longer holds the
+estimates.
 
 The bench first took a final iped below 0.5 uA as a core that never
 started. Once iped was halved, the 0.46 uA of ss_cold fell below that

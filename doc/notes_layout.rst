@@ -1,9 +1,14 @@
-=================================
-Charge amplifier, layout notes
-=================================
+==============
+Layout notes
+==============
 
-1 Floorplan
-===========
+Every leaf of the channel is drawn by its own Magic Tcl script in layout/,
+from the kit's device generators and the shared procedures of
+layout/lib.tcl, and passes its own sign-off configuration (section 7).
+The charge amplifier core is described first.
+
+1 Core floorplan
+================
 
 The csa cell is drawn by a Magic Tcl script from the kit's device
 generators. Each device or repeated unit is one generated cell, placed by
@@ -208,3 +213,306 @@ group drew the mismatch of one unit: the input array 22.6 times too wide,
 the 17 replica units 4.1 times and the fold sinks 5.7 times. The baseline
 sigma and its split were overestimated by it. Every merged device now
 carries mult equal to its M, and the test above guards it.
+
+6 Other leaves
+==============
+
+Each leaf script sources layout/lib.tcl, draws into a folder of its own
+under build/layout and writes build/layout/CELL.gds. The OTAs and the
+sample-and-hold share the device-row procedures of layout/procs/ota.tcl,
+and the three trimmed strings share layout/procs/trim_string.tcl. The table
+below gives each leaf's size, from the bounding box that the LVS check
+reports, and its devices as the LVS matched them.
+
+============ =============== ========== =================================
+Leaf         Size (um)       Area (um2) Devices matched (drawn units)
+============ =============== ========== =================================
+csa          246.0 x 251.2   61,798     268 (1,069)
+csa_filter   260.9 x 218.2   56,920     234 (250)
+ped_dac      225.1 x 233.2   52,480     133 (169)
+sallen_key   173.5 x 298.3   51,746     99 (140)
+bias         215.2 x 178.5   38,412     49 (194)
+ota_p        247.0 x 153.3   37,852     23 (98)
+sample_hold  214.0 x 73.3    15,674     15 (56)
+pz_feedback  55.3 x 109.0    6,024      28 (30)
+ota_n        75.3 x 53.6     4,034      12 (46)
+ped_replica  33.7 x 65.8     2,219      24 (26), placed twice
+injection    41.3 x 15.1     624        9 (12)
+============ =============== ========== =================================
+
+The leaves add up to 330,000 um2 (0.33 mm2), with ped_replica counted
+twice. This is the silicon of the leaves alone. The channel's top, which
+places them and routes the nets between them, is not drawn yet, so the
+channel's benches keep the estimated loads of those nets in
+spice/channel.spice.
+
+Figures 2 to 11 show the leaves, each scaled to its own figure, rendered by
+tools/plots/layout.py from their GDS.
+
+.. figure:: img/ota_n_layout.png
+   :width: 40%
+
+   Figure 2. ota_n.
+
+.. figure:: img/ota_p_layout.png
+   :width: 40%
+
+   Figure 3. ota_p.
+
+.. figure:: img/sample_hold_layout.png
+   :width: 40%
+
+   Figure 4. sample_hold.
+
+.. figure:: img/bias_layout.png
+   :width: 40%
+
+   Figure 5. bias.
+
+.. figure:: img/injection_layout.png
+   :width: 40%
+
+   Figure 6. injection.
+
+.. figure:: img/csa_filter_layout.png
+   :width: 40%
+
+   Figure 7. csa_filter.
+
+.. figure:: img/ped_dac_layout.png
+   :width: 40%
+
+   Figure 8. ped_dac.
+
+.. figure:: img/pz_feedback_layout.png
+   :width: 40%
+
+   Figure 9. pz_feedback.
+
+.. figure:: img/sallen_key_layout.png
+   :width: 40%
+
+   Figure 10. sallen_key: the C1 and C2 array above the two strings and their gates.
+
+.. figure:: img/ped_replica_layout.png
+   :width: 40%
+
+   Figure 11. ped_replica.
+
+6.1 OTAs
+--------
+
+Every row of units sits in its own ring of taps, n-taps on vdd and p-taps
+on vss. Sources on a supply run straight down to the ring on metal1. The
+other sources, drains and gates meet metal2 bands across the row, and
+metal3 columns join the bands between rows. Shorted dummies are tied
+wholly to the ring, so the LVS drops them. In the MIM arrays the bottom
+plates are bridged on metal3 and the top-plate contacts are linked on
+metal4 through the gaps.
+
+In ota_n the input pair XM3/XM4 is four W 20 um units a side in the order
+D ABBAABBA D, the mirror XM5/XM6 is D ABBA D of W 3 um units, and XM7 is
+seven units between dummies. XM10, XM2 and XM8 are one row of identical
+W 12 um L 2 um units, D T O O T O R O O T O O T D (R = XM10, T = XM2,
+O = XM8), so that the tail and the output source share a centroid with
+their reference.
+
+In ota_p the pair is four W 10 um units a side (D ABBAABBA D). XM5 and
+XM6 are each split into two W 2 um units (D ABBA D), and XM7 is four
+units between dummies. The source row D O T O R O T O D is symmetric about
+XM1. The bias filter XRF is ten L 100 um units in one generator array
+beside the six W 25 um units of XMCF. XCC is 4 x 4 units of 22 um, XCL
+6 x 5 and XCB 2 x 2 of 17.32 um.
+
+6.2 Sample-and-hold
+-------------------
+
+Each switch is drawn around its dummy: MNS as two W 1 um units on either
+side of MND (D S M S D) and MPS as two W 2 um units on either side of MPD,
+so that each dummy sees the same edges as the switch it cancels. The ch
+band lies lowest in each switch row, under the in band, with the hold gate
+lines on top and the ch and hold columns on opposite sides of the rows.
+CH is one 2 x 2 array of 22.4 um units. The follower MSF is two W 10 um
+units in an n-well of its own on out. MBD and MCS are D ABBA D of W 4 um
+L 8 um units, and XRF is twenty L 50 um units in series.
+
+6.3 Bias
+--------
+
+Each mirror unit is a two-device stack, an upper device over a lower one
+with their inner stripes joined across the junction, and every row has a
+column pitch of 13.2 um with two dummies at each end. The beta multiplier
+is a 4 x 9 array of stacks. The four MP1 stacks sit at columns 4 and 6 of
+the two middle rows, symmetric about both axes, so MP1 and the 32 MP2
+stacks share a centroid and hold the ratio of 8. The core rows lie between
+the output rows: MCSA below, MOTA, MINJ and the MPED chain above. MN3 and
+MN4 are common-centroid in two rows (3A 4A 4B 3B over 4C 3C 3D 4D). The
+MPDAC chain of 13 runs as a serpentine in the bottom row pair. R1 is 12
+generator segments of W 4 um and L 95 um in series, in a guard ring of its
+own. The drawn stack midpoints carry 4 to 42 fF of extracted wiring, and
+the estimated loads of 10 fF that the schematic held for the zero-bias
+start at ff_hot were removed (Bias and injection cells, design notes,
+section 4).
+
+6.4 Injection and bias filters
+------------------------------
+
+The injection cell has no precision pair. The inverter and transmission
+gate sit at the left edge where inj enters, the three sink units are
+stacked beside the four XMREF units, and Cinj is at the right. Its top
+plate (in) leaves upward on metal4 for about 5 um, over a vss metal3 plane
+and between two vss metal4 lines, about 31 um from inj.
+
+In csa_filter each resistor string is one row of identical L 100 um units
+from the kit generator, joined in series at alternate ends, with a dummy at
+each end, inside the generator's guard ring. The strings hold 100, 80 and
+40 units. The MIM units form a 4 x 3 array, CBN in the top row and CCN in
+the two rows below, on one vss metal3 sheet. The MOS gate capacitors are
+rows of six W 50 um units with a tap strip between units for the latch-up
+distance, and a metal2 line joins the tap strips of each row.
+
+6.5 Pedestal DAC
+----------------
+
+The 63 string units and two dummies at each end are one row of 67
+identical L 20.6 um units. The unit at site p from the centre belongs to
+bit 5 minus the number of trailing zeros of p, so every bit is symmetric
+about the centre unit, and each bit's units are chained on one metal2
+track per side. M1 and M2 sit on a 3 x 3 grid with three dummies, one of
+each per row and column, so both centroids fall on the centre. M3 and M4
+are three five-finger segments each, interdigitated row by row between
+two dummy rows. Mr and Mo are in the row D Mr Mo Mo Mr D, and MBD and MT in
+D A B B A D. MCF is eight separate W 50 um units, each between n-tap
+columns, because one eight-finger device would leave its inner stripes more
+than 15 um from an n-tap.
+
+6.6 Trimmed passives
+--------------------
+
+Each trimmed string is drawn at the lengths of its netlist. Segment 0 is
+the generator's own four-finger snake and segments 1 to 7 are single
+upright bodies, with a dummy body at each end and a p-tap ring around the
+string. Every segment keeps exactly one contact head, as its length was
+computed, because splitting a segment into units would add about 959 ohm a
+head and move the tap ratios. The transmission gates lie in one pfet row
+and one nfet row under the string, and each tap comes down on its own
+metal2 line. The LVS merges each string's segments in series and compares
+the length within 1 %, so a segment drawn at a wrong length fails it.
+
+ped_replica is drawn so that two copies abut: its vss strips run the full
+height on both sides, and two copies placed 32.99 um apart share one strip
+and pass both DRC decks. The four Cfb units of pz_feedback use the csa's
+Cf unit with its top-plate contact over 20 % of the plate. In sallen_key,
+C1 and C2 share one 8 x 11 array of identical units inside a full ring of
+dummies. Its core rows alternate C1 and C2 (five rows and four rows, six
+units a row), so both centroids fall on the centre row, and the three spare
+core sites are placed symmetrically as dummies. The a and b lines run over
+metal3 on out, so that their wiring capacitance adds to C1 or to out
+rather than to C2's ground.
+
+7 Leaf sign-off figures
+=======================
+
+Each leaf has a configuration signoff/CELL.toml of kind analog at the
+channel's three corners (signoff/common/leaf.toml), with one row on the
+leaf alone. Its run checks DRC in the KLayout deck and in Magic's full
+rules, LVS and the capacitance-only extraction, and simulates the row on
+that extraction. The rows are given in the table below.
+
+============ ============================================== ============
+Leaf         Row                                            Limit
+============ ============================================== ============
+ota_n        loop phase margin in the PZ stage, with the    at least
+             channel's Rfb, Cfb, Cpz and shaper input as    45 deg
+             ideal passives
+ota_p        loop phase margin as the Sallen-Key follower,  at least
+             with the sample-and-hold in track mode         45 deg
+sample_hold  hold pedestal referred to the input, at the    at most
+             shaper baseline and 0.2 V above it             0.2 mV
+injection    charge into in at vtest = 0.5 V against Cinj   at most 3 %
+             times 0.5 V at the same corner
+bias         every output within 1 % of its final current   at most
+             after a 100 us supply ramp and from the        50 us
+             zero-current state
+csa_filter   highest -3 dB corner of the three bias filters at most
+                                                            3 kHz
+ped_dac      DNL over the 64 codes, ideal reference         at most
+             currents in place of the bias cell             0.5 LSB
+pz_feedback  error of Rfb Cfb at any code against the       at most 1 %
+             designed scale, relative to code 4
+sallen_key   error of R1/R2 at any code against 3.0         at most 1 %
+ped_replica  error of the string's resistance at any code   at most 1 %
+             against the designed scale, relative to code 4
+============ ============================================== ============
+
+The limits of the OTA margins and of the bias start-up are the channel's
+own rows. The pedestal limit is 0.1 % of the 0.2 V swing at out for
+300 fC. The injection cell is judged against its own Cinj because the kit
+moves the MIM value by about 11 % between its capacitor corners, and the
+test mode's 3 % is the tolerance. The filter corner of 3 kHz keeps the
+bias reference noise more than 30 dB down where the CR-RC2 response peaks
+(about 130 kHz). The four ratio rows catch a unit left out or drawn at the
+wrong length at every corner, because the sheet resistance and the MIM
+value cancel in them. The sallen_key row is the resistor ratio rather than
+C1 R1 / (4 C2 R2), whose error against the designed 0.988 is already 1.5 %
+on the schematic (tap-gate junctions and string capacitance) and 1.9 to
+2.4 % on the extraction, and whose effect on the pulse the channel's
+peaking and pulse-pair rows judge.
+
+8 Leaf layout failures met
+==========================
+
+OTA d2 short. In ota_p the metal2 of a stack via on the pair's ring touched
+the end of the d2 band and shorted d2 to vdd in the LVS. The stack now sits
+at the ring's corner, below the bands.
+
+Mistyped riser. The ibp riser of sample_hold was a rectangle about 105 um
+wide that covered the gate_filtered stack and shorted the two nets. The
+rectangle was corrected.
+
+MIM clearance. A metal3 column ended 0.2 um from a MIM in sample_hold
+(capm.11, met3.2, met3.3d), and in one of the trimmed passives a metal3
+line came within 1.34 um of a MIM (capm.11). The column was raised and the
+array moved.
+
+Tap slivers. Two driver tap rings of sample_hold overlapped and left
+0.05 um slivers (li.3, met1.2), a 0.4 um tap strip of the injection cell got
+no contact and floated, and guard rings with contacts along all four sides
+collided at the corners (mcon.2). The rings now share one strip, the strip
+is 0.5 um wide and the ring sides carry contacts over 90 % of their length.
+
+Short-channel stripe vias. On L 0.15 um devices the stripe vias could not
+grow metal1 all round (via.5a), so metal1 now extends 0.06 um along the
+stripe.
+
+Plate capacitance. Magic counts metal4 over a MIM plate as capacitance
+between the plates. The first Cfb used a full top-plate contact and added
+110 fF from pz to pzo (4.5 % on Rfb Cfb), and the injection cell's 20 %
+cover added 3.1 fF to Cinj (2.4 % of its charge at ff_hot). Cfb now uses
+the csa's 20 % contact (30 fF), and Cinj a 10 % contact (2.3 fF, 1.96 %).
+
+Wells joined only through the well. The MOS capacitors of csa_filter had
+source and drain joined only through the channel and the well, which the
+LVS refuses. A metal2 line along each row now joins every tap strip.
+
+Grid slivers. Widths such as 8.694 um and 8.032 um in the bias cell snap to
+the 5 nm grid and left 4 nm gaps at the stack joins, which split midpoint
+nets and gave metal1 notches. The joins now overlap the stripes by 0.3 um.
+
+Open ends. The p2_mid stacks of the bias cell were not tied at first,
+because the midpoint lookup searched only the upper tracks. R1's vdd end
+stopped 0.06 um short of its n-tap strip, two n-wells of ped_dac floated
+for the same reason, and the ipdac track of ped_dac had a gap between its
+string part and its lane. Each was closed.
+
+Snake length. The extracted length of the generator's snake jumps by
+0.3 um when its l lies on the 5 nm grid, so the trimmed strings round l to
+0.01 um, which is also the grid of their netlists.
+
+Varactor. An n-tap row overlapped the bottom gate poly of MCF in ped_dac,
+and Magic extracted eight cap_var_lvt devices. The row was moved clear.
+
+Small pads. The spare gate pads of small devices were under the metal1
+minimum area, and both stripes of the W 0.42 um devices left at one height
+too close together. The pads were grown and the jogs stop at the stripe's
+edge.

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # extraction.py  mismatch multiplier of merged extracted devices
 # ------------------------------------------------------------------
-"""Give every merged device of an extracted netlist mult equal to its M.
+"""Give every merged device of an extracted netlist mult equal to its M, and drop floating metal.
 
 Magic's merged extraction writes a group of parallel units as one device
 with M and no mult. The kit divides its mismatch terms by sqrt(l w mult),
@@ -74,6 +74,32 @@ def add_mult(text):
     return fixed
 
 
+def drop_floating(text):
+    """The netlist without capacitors on nets that no device or port reaches, and their count.
+
+    A metal island that reaches no device holds only coupling capacitors,
+    which leave its node without a DC path and the operating point singular.
+    """
+    lines = _logical_lines(text)
+    reached = {"0"}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            reached.update(words[2:])
+        elif words[0][:1].lower() in "xrmdq":
+            reached.update(word for word in words[1:] if "=" not in word)
+    kept, dropped = [], 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1].lower() == "c" and not set(words[1:3]) <= reached:
+            dropped += 1
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m umbcsa.extraction")
     parser.add_argument("netlist", help="extracted netlist, rewritten in place")
@@ -93,7 +119,10 @@ def main(argv=None):
                 raise ExtractionError(f"{path} has no merged device")
             print(f"{merged} merged devices, each with mult equal to M")
         else:
-            path.write_text(add_mult(text))
+            text, dropped = drop_floating(add_mult(text))
+            if dropped:
+                print(f"{path}: {dropped} capacitors on floating metal left out")
+            path.write_text(text)
     except ExtractionError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

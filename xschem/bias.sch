@@ -172,52 +172,6 @@ C {lab_pin.sym} 2520 190 0 1 {name=l100 sig_type=std_logic lab=ibp_sh_mid}
 C {lab_pin.sym} 2520 250 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2480 220 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2520 220 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {estimated wire loads, which the stack midpoints need for the zero-bias start at ff_hot} -20 520 0 0 0.25 0.25 {}
-C {capa.sym} 0 620 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 0 590 0 1 {name=l104 sig_type=std_logic lab=p1_mid}
-C {lab_pin.sym} 0 650 0 1 {name=l105 sig_type=std_logic lab=vss}
-C {capa.sym} 160 620 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 160 590 0 1 {name=l106 sig_type=std_logic lab=p2_mid}
-C {lab_pin.sym} 160 650 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {capa.sym} 320 620 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 320 590 0 1 {name=l108 sig_type=std_logic lab=n3_mid}
-C {lab_pin.sym} 320 650 0 1 {name=l109 sig_type=std_logic lab=vss}
-C {capa.sym} 480 620 0 0 {name=CW4 m=1 value=10f}
-C {lab_pin.sym} 480 590 0 1 {name=l110 sig_type=std_logic lab=n4_mid}
-C {lab_pin.sym} 480 650 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {capa.sym} 640 620 0 0 {name=CW5 m=1 value=10f}
-C {lab_pin.sym} 640 590 0 1 {name=l112 sig_type=std_logic lab=iped_mid}
-C {lab_pin.sym} 640 650 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {capa.sym} 800 620 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 800 590 0 1 {name=l114 sig_type=std_logic lab=ibn_csa_mid}
-C {lab_pin.sym} 800 650 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {capa.sym} 960 620 0 0 {name=CW7 m=1 value=10f}
-C {lab_pin.sym} 960 590 0 1 {name=l116 sig_type=std_logic lab=ibn_otan_mid}
-C {lab_pin.sym} 960 650 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 620 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 1120 590 0 1 {name=l118 sig_type=std_logic lab=ibn_inj_mid}
-C {lab_pin.sym} 1120 650 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {capa.sym} 1280 620 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 1280 590 0 1 {name=l120 sig_type=std_logic lab=ibp_csa_mid}
-C {lab_pin.sym} 1280 650 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {capa.sym} 1440 620 0 0 {name=CW10 m=1 value=10f}
-C {lab_pin.sym} 1440 590 0 1 {name=l122 sig_type=std_logic lab=ibp_otap_mid}
-C {lab_pin.sym} 1440 650 0 1 {name=l123 sig_type=std_logic lab=vss}
-C {capa.sym} 1600 620 0 0 {name=CW11 m=1 value=10f}
-C {lab_pin.sym} 1600 590 0 1 {name=l124 sig_type=std_logic lab=ibp_sh_mid}
-C {lab_pin.sym} 1600 650 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 620 0 0 {name=CW12 m=1 value=30f}
-C {lab_pin.sym} 1760 590 0 1 {name=l126 sig_type=std_logic lab=kside}
-C {lab_pin.sym} 1760 650 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {capa.sym} 1920 620 0 0 {name=CW13 m=1 value=5f}
-C {lab_pin.sym} 1920 590 0 1 {name=l128 sig_type=std_logic lab=start}
-C {lab_pin.sym} 1920 650 0 1 {name=l129 sig_type=std_logic lab=vss}
-C {capa.sym} 640 760 0 0 {name=CW5B m=1 value=10f}
-C {lab_pin.sym} 640 730 0 1 {name=l112b sig_type=std_logic lab=iped_m2}
-C {lab_pin.sym} 640 790 0 1 {name=l113b sig_type=std_logic lab=vss}
-C {capa.sym} 800 760 0 0 {name=CW5C m=1 value=10f}
-C {lab_pin.sym} 800 730 0 1 {name=l112c sig_type=std_logic lab=iped_m3}
-C {lab_pin.sym} 800 790 0 1 {name=l113c sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MN4C L=12 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l200d sig_type=std_logic lab=n4_m2}
 C {lab_pin.sym} 20 370 0 1 {name=l200s sig_type=std_logic lab=n4_m3}
@@ -238,18 +192,6 @@ C {lab_pin.sym} 520 430 0 1 {name=l203d sig_type=std_logic lab=n3_m3}
 C {lab_pin.sym} 520 490 0 1 {name=l203s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 460 0 0 {name=l203g sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 460 0 1 {name=l203b sig_type=std_logic lab=vss}
-C {capa.sym} 2080 620 0 0 {name=CW14 m=1 value=10f}
-C {lab_pin.sym} 2080 590 0 1 {name=l210 sig_type=std_logic lab=n3_m2}
-C {lab_pin.sym} 2080 650 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {capa.sym} 2240 620 0 0 {name=CW15 m=1 value=10f}
-C {lab_pin.sym} 2240 590 0 1 {name=l212 sig_type=std_logic lab=n3_m3}
-C {lab_pin.sym} 2240 650 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 620 0 0 {name=CW16 m=1 value=10f}
-C {lab_pin.sym} 2400 590 0 1 {name=l214 sig_type=std_logic lab=n4_m2}
-C {lab_pin.sym} 2400 650 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {capa.sym} 2560 620 0 0 {name=CW17 m=1 value=10f}
-C {lab_pin.sym} 2560 590 0 1 {name=l216 sig_type=std_logic lab=n4_m3}
-C {lab_pin.sym} 2560 650 0 1 {name=l217 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -500 0 0 {name=MPDAC[12:0] L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -530 0 1 {name=l220 sig_type=std_logic lab=vdd,ipdac_m[11:0]}
 C {lab_pin.sym} 3520 -470 0 1 {name=l221 sig_type=std_logic lab=ipdac_m[11:0],ipdac}
@@ -262,9 +204,3 @@ C {lab_pin.sym} 3020 130 0 1 {name=l225 sig_type=std_logic lab=ibp_ped_m[2:0],vs
 C {lab_pin.sym} 2980 100 0 0 {name=l226 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 3020 100 0 1 {name=l227 sig_type=std_logic lab=vss}
 T {ibp_ped 0.25 uA for the pedestal DAC's OTA from 4 x W 1.1 um at core L} 3090 80 0 0 0.2 0.2 {}
-C {capa.sym} 960 760 0 0 {name=CWIS[11:0] m=1 value=10f}
-C {lab_pin.sym} 960 730 0 1 {name=l228 sig_type=std_logic lab=ipdac_m[11:0]}
-C {lab_pin.sym} 960 790 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 760 0 0 {name=CWNP[2:0] m=1 value=10f}
-C {lab_pin.sym} 1120 730 0 1 {name=l230 sig_type=std_logic lab=ibp_ped_m[2:0]}
-C {lab_pin.sym} 1120 790 0 1 {name=l231 sig_type=std_logic lab=vss}

@@ -62,13 +62,3 @@ C {lab_pin.sym} 420 310 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 280 0 0 {name=l62 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 280 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {slows the return from 0.5 V to 28 us at ff_hot, so Mf takes the returned charge} 490 260 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 300 0 0 0.25 0.25 {}
-C {capa.sym} 0 400 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 0 370 0 1 {name=l31 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 0 430 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {capa.sym} 160 400 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 160 370 0 1 {name=l33 sig_type=std_logic lab=in}
-C {lab_pin.sym} 160 430 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} 320 400 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 320 370 0 1 {name=l35 sig_type=std_logic lab=sink_mid}
-C {lab_pin.sym} 320 430 0 1 {name=l36 sig_type=std_logic lab=vss}

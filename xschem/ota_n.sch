@@ -78,16 +78,3 @@ C {opin.sym} -160 0 0 0 {name=p3 lab=out}
 C {ipin.sym} -200 40 0 0 {name=p4 lab=ibn}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=p6 lab=vss}
-T {estimated wire loads} 900 -300 0 0 0.3 0.3 {}
-C {capa.sym} 900 -200 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 900 -230 0 1 {name=lw1a sig_type=std_logic lab=d1}
-C {lab_pin.sym} 900 -170 0 1 {name=lw1b sig_type=std_logic lab=vss}
-C {capa.sym} 1060 -200 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 1060 -230 0 1 {name=lw2a sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1060 -170 0 1 {name=lw2b sig_type=std_logic lab=vss}
-C {capa.sym} 1220 -200 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 1220 -230 0 1 {name=lw3a sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1220 -170 0 1 {name=lw3b sig_type=std_logic lab=vss}
-C {capa.sym} 1380 -200 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 1380 -230 0 1 {name=lw4a sig_type=std_logic lab=out}
-C {lab_pin.sym} 1380 -170 0 1 {name=lw4b sig_type=std_logic lab=vss}

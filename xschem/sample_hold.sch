@@ -30,7 +30,6 @@ T {6 pF beside the 2 pF load bounds the follower noise to about 210 e-} 1740 280
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 360 0 0 {name=CO W=22.4 L=22.4 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 330 0 0 {name=l56 lab=out}
 C {lab_pin.sym} 1800 390 0 0 {name=l57 lab=vss}
-T {wire load estimates} 1140 360 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -280 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -240 0 0 {name=p2 lab=out}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=hold}
@@ -95,9 +94,3 @@ C {lab_pin.sym} 1520 170 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 1480 200 0 0 {name=l44 lab=ch}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l46 lab=out}
-C {capa.sym} 1200 440 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 1200 410 0 0 {name=l47 lab=ch}
-C {lab_pin.sym} 1200 470 0 0 {name=l48 lab=vss}
-C {capa.sym} 1500 440 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 1500 410 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 1500 470 0 0 {name=l50 lab=vss}

@@ -1,16 +1,22 @@
 # ------------------------------------------------------------------
-# csa_layout.py  renders the drawn csa core to a PNG
+# layout.py  renders drawn leaves to PNG
 # ------------------------------------------------------------------
-"""Run with $PYTHON_EXE (it has the klayout module) after make layout."""
+"""Run with $PYTHON_EXE (it has the klayout module) after make layout.
+
+$PYTHON_EXE tools/plots/layout.py [CELL ...] writes doc/img/CELL_layout.png
+for each cell named, or for every GDS in build/layout.
+"""
 
 import pathlib
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-GDS = ROOT / "build" / "layout" / "csa.gds"
-IMAGE = ROOT / "doc" / "img" / "csa_layout.png"
+BUILT = ROOT / "build" / "layout"
+IMAGES = ROOT / "doc" / "img"
+SIZE = 600
 
 # (layer, datatype): fill colour, drawn from the bottom up
 LAYERS = {
@@ -27,12 +33,12 @@ LAYERS = {
 }
 
 
-def main():
+def render(cell):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(BUILT / f"{cell}.gds"), True)
     view.max_hier()
     layers = view.begin_layers()
     while not layers.at_end():
@@ -45,10 +51,21 @@ def main():
             style.transparent = key[0] in (64, 65, 66)
         view.set_layer_properties(layers, style)
         layers.next()
-    view.zoom_box(view.active_cellview().layout().top_cell().dbbox().enlarged(db.DVector(4, 4)))
-    IMAGE.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(IMAGE), 900, 900)
+    view.zoom_box(view.active_cellview().layout().top_cell().dbbox().enlarged(db.DVector(2, 2)))
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = SIZE / max(box.width(), box.height())
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(IMAGES / f"{cell}_layout.png"), max(200, round(box.width() * scale)),
+                    max(200, round(box.height() * scale)))
+
+
+def main(argv):
+    cells = argv or sorted(path.stem for path in BUILT.glob("*.gds"))
+    for cell in cells:
+        if not (BUILT / f"{cell}.gds").is_file():
+            raise SystemExit(f"there is no {BUILT / cell}.gds; run make layout")
+        render(cell)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
