@@ -659,4 +659,9 @@ foreach net {vdd vss pbias nbias kside p2mid} {
 port_label vdd m3 $spine(vdd) [expr {$p0 + 10.0}]
 port_label vss m3 $spine(vss) [expr {$y0 + 10.0}]
 
+# inner nets that the start-up benches probe
+foreach net {pbias nbias} {
+    port_label $net m3 $spine($net) [expr {($reach($net,low) + $reach($net,high)) / 2.0}]
+}
+
 end_cell bias

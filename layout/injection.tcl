@@ -102,6 +102,7 @@ foreach {low high} [list $n(lo) $n(hi) $p(lo) $p(hi)] {
 rect m1 [expr {$plate(x) - 0.125}] $n(lo) [expr {$plate(x) + 0.125}] $p(hi)
 set plate(y) 9.775
 via via1 [expr {$plate(x) - 0.13}] [expr {$plate(y) - 0.13}] [expr {$plate(x) + 0.13}] [expr {$plate(y) + 0.13}]
+port_label plate m2 $plate(x) $plate(y)
 
 # ------------------------------------------------------------------
 # Sink stack and its reference

@@ -85,6 +85,8 @@ proc stripe_vias {x y fingers first pitch even odd} {
     }
 }
 
+# An inner net that a bench probes is labelled the same way, so that
+# the channel's extraction keeps its schematic name.
 proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer

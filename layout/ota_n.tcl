@@ -88,6 +88,7 @@ rect m4 [expr {$cc(x) - 1.4}] [expr {$cc(y) + 10.0}] [expr {$cc(x) - 0.6}] [expr
 column 10.0 [expr {[band_y pair tail] - 1.5}] [expr {[band_y source tail] + 1.1}]
 tie pair tail 10.0
 tie source tail 10.0
+port_label tail m3 10.0 [band_y pair tail]
 
 # pb
 column 6.0 [expr {[band_y ref pb] - 0.6}] [expr {[band_y source pb gate] + 0.3}]

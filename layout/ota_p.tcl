@@ -170,6 +170,7 @@ rect m4 119.6 152.6 [expr {$x + 0.4}] 153.4
 column 198.5 [expr {[band_y pair tail] - 1.1}] [expr {[band_y source tail] + 0.6}]
 tie pair tail 198.5
 tie source tail 198.5
+port_label tail m3 198.5 [band_y pair tail]
 
 # d1
 column 201.0 [expr {[band_y mirror d1] - 0.4}] [expr {[band_y pair d1] + 1.1}]

@@ -126,6 +126,7 @@ column $x 52.6 [expr {[band_y follower ch gate] + 0.4}]
 tie nswitch ch $x
 tie pswitch ch $x
 tie follower ch $x gate
+port_label ch m3 $x [expr {[band_y follower ch gate] - 0.2}]
 via via3 [expr {$x - 0.2}] 52.8 [expr {$x + 0.2}] 53.2
 rect m4 [expr {$x - 0.4}] 52.6 [expr {$ch(x) - 1.2}] 53.4
 rect m4 [expr {$ch(x) - 2.2}] 50.5 [expr {$ch(x) - 1.2}] 53.4
