@@ -17,7 +17,8 @@ let tend = 9u
 let tclk = 100n
 let latency = 0
 stop when time = 9.5u
-tran 5n 39u
+* 20 ns step cap: the figures are held levels (Benches, design notes, section 6)
+tran 5n 39u 0 20n
 meas tran level find v(vdd) at = 1u
 .include inc/hold_count.inc
 resume

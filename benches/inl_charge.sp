@@ -16,7 +16,8 @@ rtesten test_source test_en 50
 
 .control
 set num_threads=1
-tran 5n 9u
+* 20 ns step cap: the figures are held levels (Benches, design notes, section 6)
+tran 5n 9u 0 20n
 meas tran tpeak max_at v(xch.xhold.ch) from = 2.351u to = 9u
 meas tran thold when v(hold) = 0.8 rise = 1
 meas tran held find v(out) at = 8.5u

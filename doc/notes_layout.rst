@@ -151,10 +151,12 @@ plates of the MIM units the extraction adds 12 fF from fbk to out and
 58 fF from pz to out, which add 2.0 % to Cf and 1.6 % to Cpz.
 
 The channel's configuration simulates a second extraction of the same GDS,
-which layout/extract.tcl makes with Magic in `make layout`. It keeps every
-capacitance (cthresh 0) and merges parallel units into one device with M,
-so the 512 array units, the 142 shorted array dummies and the other
-repeated units become 307 devices in all instead of 1,069. Each merged
+which layout/extract.tcl makes with Magic in `make layout`, as it does for
+every other leaf (section 7). It merges parallel units of one size into
+one device with M, so the 512 array units, the 142 shorted array dummies
+and the other repeated units become 307 devices in all instead of 1,069.
+It leaves out capacitors under 0.1 fF, which in the core are 636 of 1,020
+and 9.8 fF of 9,234 fF. Each merged
 device is then given mult equal to its M (umbcsa/extraction.py, run by
 the same make rule), because the kit divides its mismatch terms by
 sqrt(l w mult) and draws one value for the whole device. A test
@@ -410,8 +412,8 @@ core sites are placed symmetrically as dummies. The a and b lines run over
 metal3 on out, so that their wiring capacitance adds to C1 or to out
 rather than to C2's ground.
 
-7 Leaf sign-off figures
-=======================
+7 Leaf sign-off figures and the channel's netlists
+==================================================
 
 Each leaf has a configuration signoff/CELL.toml of kind analog at the
 channel's three corners (signoff/common/leaf.toml), with one row on the
@@ -458,6 +460,33 @@ C1 R1 / (4 C2 R2), whose error against the designed 0.988 is already 1.5 %
 on the schematic (tap-gate junctions and string capacitance) and 1.9 to
 2.4 % on the extraction, and whose effect on the pulse the channel's
 peaking and pulse-pair rows judge.
+
+The channel's configuration simulates every leaf from its merged
+extraction (layout/extract.tcl, run by `make layout` for each leaf and
+followed by umbcsa/extraction.py), not from signoff's own extraction of
+the leaf. The merged netlists hold one device for each group of parallel
+units of one size, each with mult equal to its M, and leave out capacitors
+under 0.1 fF. Across the ten leaves other than the core those are 858 of
+2,315 capacitors and 16 fF of 13.7 pF. The table gives the device counts.
+
+============ ========= ===================== ==================
+Leaf         Schematic signoff's extraction  Merged extraction
+============ ========= ===================== ==================
+bias         49        194                   68
+csa_filter   234       250                   240
+ped_dac      133       168                   140
+sallen_key   99        140                   140
+ota_p        23        98                    74
+sample_hold  15        56                    48
+pz_feedback  28        30                    30
+ped_replica  24        26                    26
+ota_n        12        46                    16
+injection    9         12                    9
+============ ========= ===================== ==================
+
+The MIM units are not merged, because Magic merges only transistors.
+signoff checks in the channel's run that each merged netlist matches its
+schematic and holds at least half of the capacitance that Magic finds.
 
 8 Leaf layout failures met
 ==========================
@@ -516,3 +545,19 @@ Small pads. The spare gate pads of small devices were under the metal1
 minimum area, and both stripes of the W 0.42 um devices left at one height
 too close together. The pads were grown and the jogs stop at the stripe's
 edge.
+
+Simulation time. The first whole run of the channel's configuration on
+signoff's own extraction of every leaf ran its transient benches at 2.5
+to 3 times their CPU time in the CI of commit 3a68858 (model 47.6 against
+19.5 CPU minutes, inl 32.2 against 10.4, summed from the run files), so it
+was stopped. In direct ngspice runs of the recovery deck at tt, four at
+once, the leaves from their schematics took 38.2 s, the merged extraction
+with every capacitor 56.1 s and the merged extraction without the
+capacitors under 0.1 fF 46.9 s, with the same residual to four digits
+(0.1296 %). The channel now simulates the last.
+
+Floating metal. The first merged extraction of ped_dac held a metal1
+island that reaches no device, with three coupling capacitors and no DC
+path, and every operating point of the channel went singular at that
+node. umbcsa/extraction.py now leaves out capacitors on nets that no
+device or port reaches, and reports them (one in ped_dac).

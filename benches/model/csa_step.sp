@@ -23,7 +23,9 @@ iq5 vdd_in in pulse(0 {q5 * 1e-7} {t5} 1n 1n 9n 1)
 .control
 set num_threads=1
 save v(csa_out) i(vpz)
-tran 10n 250u
+* A 50 ns step cap on the long run, whose decays are slow. The rise comes
+* from the short run below at 10 ns (Benches, design notes, section 6).
+tran 10n 250u 0 50n
 let pz_current = i(vpz)
 wrdata csa_step.dat v(csa_out) pz_current
 
