@@ -35,9 +35,14 @@ block.
 
 Every figure in this datasheet comes from simulation in the run named
 beside it, and says whether it comes from the model, the schematic or the
-extracted layout. Unless a run says otherwise, the charge amplifier core
-(csa) is simulated from its extracted layout (capacitance only) and every
-other block from its schematic netlist with estimated wire loads. The
+extracted layout. The sign-off rows of the CI run (section 9 and the
+README) simulate every leaf from its extracted layout (capacitance only),
+with estimated loads on the nets between the leaves, whose top level is
+not drawn yet. The records, the crossings and the model records quoted in
+the other sections came before the leaves were drawn. In them the charge
+amplifier core (csa) is simulated from its extracted layout and every
+other block from its schematic netlist with estimated wire loads, and
+each names its commit. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives)
 and ff_hot (ff, 1.89 V, 85 C, low passives). ngspice has no periodic noise
 analysis, so every noise figure is an estimate from .noise, at the shaper
@@ -256,8 +261,9 @@ After power-up at either end code out settles within 1 mV in 1.8 to 2.4 ms
 -----------------------------
 
 The table below gives the figures of the signoff runs of a clean-clone CI
-(`bash .ci/run`, which ends in `make test`) of 2026-12-23 on commit 7562458
-(signoff 1.6c) at the three corners. The external charge is
+(`bash .ci/run`, which ends in `make test`) of 2026-12-23 on commit 5db7243
+(signoff 1.6c) at the three corners, with every leaf simulated from its
+extracted layout. The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
 90 ns decay. The core alone is the drawn csa cell in its own configuration,
@@ -266,32 +272,32 @@ with its bias lines fed from ideal references.
 ======================================  ================  =======  =======  =======
 Figure                                  Limit             tt       ss_cold  ff_hot
 ======================================  ================  =======  =======  =======
-ENC at 100 pF, 2 nA (e- rms)            at most 2500      1125     1029     1206
-ENC at 100 pF, stretch (e- rms)         at most 1800      1125     1029     1206
-Peaking time (us)                       2.25 to 3.75      3.04     3.62     2.47
-INL, 0 to 300 fC, held (% of FS)        at most 2         0.086    0.037    0.137
-CSA loop phase margin, channel (deg)    at least 60       92.3     92.3     92.3
+ENC at 100 pF, 2 nA (e- rms)            at most 2500      1126     1032     1206
+ENC at 100 pF, stretch (e- rms)         at most 1800      1126     1032     1206
+Peaking time (us)                       2.25 to 3.75      3.09     3.68     2.51
+INL, 0 to 300 fC, held (% of FS)        at most 2         0.076    0.037    0.124
+CSA loop phase margin, channel (deg)    at least 60       92.4     92.4     92.5
 CSA loop phase margin, core (deg)       at least 60       89.3     88.8     89.3
-Test mode against Cinj x step (%)       at most 3         0.026    0.076    0.005
-Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.10     0.11
-Conversion gain, held (mV/fC)           0.3 to 2.5        0.666    0.591    0.757
-PZ stage loop phase margin (deg)        at least 45       71.2     79.1     63.2
-Shaper loop phase margin (deg)          at least 45       73.3     76.4     70.3
-Bias start-up (us)                      at most 50        2.9      3.0      2.7
+Test mode against Cinj x step (%)       at most 3         0.014    0.099    0.006
+Return 20 us after 300 fC, stretch (%)  at most 1         0.13     0.09     0.11
+Conversion gain, held (mV/fC)           0.3 to 2.5        0.654    0.581    0.740
+PZ stage loop phase margin (deg)        at least 45       68.0     75.8     60.3
+Shaper loop phase margin (deg)          at least 45       72.6     75.8     69.5
+Bias start-up (us)                      at most 50        2.9      3.1      2.7
 ======================================  ================  =======  =======  =======
 
-The baseline sigma over 30 mismatch samples at tt is 4.52 mV (limit 25 mV),
+The baseline sigma over 30 mismatch samples at tt is 4.72 mV (limit 25 mV),
 the conversion gain at tt lies within its window of 0.4 to 2.0 mV/fC, and
 the power at tt is 0.882 mW (limit 1.2 mW), in the same run. Every row
 reads the untrimmed codes (tau_trim 3'b100, ped_trim 6'b100000) but the
 trimmed rows of section 4.2.
 
 The model's held 100 fC signal, read at the whole channel's hold instant,
-agrees with the transistors' within 0.78 % at tt, 1.38 % at ss_cold and
-0.89 % at ff_hot (limit 3 %, model bench, same run). The model is described
+agrees with the transistors' within 0.99 % at tt, 1.78 % at ss_cold and
+0.95 % at ff_hot (limit 3 %, model bench, same run). The model is described
 in section 5. At a trimmed code (3, 1 and 6, the code
-nearest 3.0 us in the model other than 3'b100) it agrees within 0.74 %,
-0.41 % and 0.90 % (row model_trimmed).
+nearest 3.0 us in the model other than 3'b100) it agrees within 1.00 %,
+0.51 % and 1.06 % (row model_trimmed).
 
 4.2 Rows of the project
 -----------------------
@@ -304,34 +310,34 @@ Their figures come from the same run as section 4.1.
 =============================================  ================  =======  =======  =======
 Figure                                         Limit             tt       ss_cold  ff_hot
 =============================================  ================  =======  =======  =======
-Power, idle with the clock running (mW)        at most 1.2       0.882    0.654    1.133
-ENC at out in track mode, 2 pF load (e- rms)   at most 1800      1127     1033     1205
-Input charge per mV of vdd_in, detector on     at most 3         1.43     1.63     1.45
+Power, idle with the clock running (mW)        at most 1.2       0.882    0.655    1.134
+ENC at out in track mode, 2 pF load (e- rms)   at most 1800      1129     1036     1206
+Input charge per mV of vdd_in, detector on     at most 3         1.46     1.65     1.43
 vdd_in, 1 kHz to 1 MHz (fC/mV)
-Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.102    0.114    0.100
+Input charge per mV of vdd, 1 kHz to 1 MHz     at most 0.5       0.118    0.131    0.115
 (fC/mV)
-Test kept during a pulse against one kept      at most 3         0.11     0.09     0.08
+Test kept during a pulse against one kept      at most 3         0.11     0.09     0.09
 during the guard, 300 fC (%)
-Plate return from 1.5 V (us)                   at most 200       109      134      79
-Plate return from 0.5 V (us)                   at least 20       43.5     51.7     32.7
+Plate return from 1.5 V (us)                   at most 200       111      137      81
+Plate return from 0.5 V (us)                   at least 20       44.3     52.6     33.4
 CSA loop gain at 10 Hz (dB)                    at least 74       81.3     81.3     79.5
-Second of two 100 fC pulses 15 us apart (%)    at most 1         0.15     0.19     0.21
-ota_n least Vds - Vdsat (mV)                   at least 50       226      208      245
-ota_p least Vds - Vdsat (mV)                   at least 50       343      217      405
-Peaking time, trimmed code (us)                2.85 to 3.15      3.04     3.11     2.98
-Pulse pair, trimmed code (%)                   at most 1         0.15     0.20     0.18
+Second of two 100 fC pulses 15 us apart (%)    at most 1         0.18     0.16     0.15
+ota_n least Vds - Vdsat (mV)                   at least 50       225      208      245
+ota_p least Vds - Vdsat (mV)                   at least 50       342      217      404
+Peaking time, trimmed code (us)                2.85 to 3.15      3.09     2.94     3.04
+Pulse pair, trimmed code (%)                   at most 1         0.18     0.16     0.21
 Room of baselines, 8 tau codes (mV)            at least 50                69       162
-Pedestal DAC DNL (LSB)                         at most 0.5       0.035    0.031    0.049
+Pedestal DAC DNL (LSB)                         at most 0.5       0.041    0.037    0.055
 =============================================  ================  =======  =======  =======
 
 The ENC at out is read in track mode, where the follower's bandwidth of
 about 1.5 MHz also filters the shaper's noise above it, so it reads below
 the shaper's figure. A hold freezes that noise on CH in full. The same
-bench gives the ENC on CH, integrated to 10 GHz, as 1149, 1052 and 1229 e-,
+bench gives the ENC on CH, integrated to 10 GHz, as 1151, 1055 and 1230 e-,
 which is the figure that a held sample carries (section 6). The held
-output shifts by 0.96 mV per mV of vdd_in at DC at every corner, and by
-0.88, 0.67 and 1.12 mV per mV at 100 kHz (supply bench, same run,
-section 8.1).
+output shifts by 0.95 to 0.96 mV per mV of vdd_in at DC, and by 0.81,
+0.62 and 1.05 mV per mV at 100 kHz at tt, ss_cold and ff_hot (supply
+bench, same run, section 8.1).
 
 The pole-zero residual 20 us after 300 fC is at most 0.18 % of the peak over
 30 mismatch samples at tt (limit 1 %).

@@ -194,5 +194,45 @@ minutes (user 133.8 plus sys 2.6) and 23.0 minutes wall, 17.1 CPU minutes
 less than the run of commit 1166036. It gave the same figures as that run
 but for the baseline sigma, the test-mode error and the kept-test error,
 as above.
-The decks that find a peak for a figure (peaking, tau_trim, channel, pair,
-inl) keep their 5 ns cap.
+The decks that find a peak for a figure (peaking, tau_trim, pair) keep
+their 5 ns cap. The channel and inl decks, which read held levels, took a
+20 ns cap later (section 6).
+
+6 Step caps on the extracted leaves
+===================================
+
+With every leaf simulated from its extraction the channel's decks take
+longer, so three more decks whose figures are held levels or slow decays
+got a larger step cap. Each was run at tt with `signoff sim
+signoff/umbcsa.toml BENCH --corner tt` on commit d9ff9df against the same
+run with the old cap, with up to three runs on the machine at once.
+
+=================  ===============  ==========================================  ====================
+Deck               Cap              Figures against the old cap                 CPU at tt (user)
+=================  ===============  ==========================================  ====================
+channel            5 ns to 20 ns    hold count 31 both; gain_mv_fc 0.65338 to   130 to 123 s
+                                    0.65365
+inl_charge (inl)   5 ns to 20 ns    hold count 31 both; inl_pct 0.0769 to       271 to 227 s
+                                    0.0760 %
+model csa_step     10 ns to 50 ns   csa_decay_us 9.057 to 9.062; the model      csa_step 303 to
+(long run only)                     bench's peak_error_pct 1.007 to 0.992 %,    100 s; the model
+                                    trimmed_error_pct 1.013 to 1.000 %          bench 511 to 319 s
+=================  ===============  ==========================================  ====================
+
+The model's figures with the old caps come from the whole run of the
+channel's configuration on commit b79d96e, and its csa_step time is that
+run's span from deck to log. The model bench's 511 s is its run with the
+50 ns cap on csa_step alone, so the 319 s also holds the channel cap. The
+clock's edges every 50 ns bound the step of the channel decks, which is
+why their caps gain little. The short run of csa_step, which gives the
+CSA's rise against detector capacitance, keeps 10 ns.
+
+The clean-clone CI of commit 5db7243, with these caps and every leaf from
+its extraction, took 183.6 CPU minutes (user 180.9 plus sys 2.7, measured
+with `time`) and 30.8 minutes wall on 8 cores, with nothing else running.
+That is 47 CPU minutes more than the CI of commit 7562458, whose leaves
+other than the core came from their schematics, and 34 over the budget of
+150, so it stands in signoff/pending. The clock's edges every 50 ns bound
+the step of every deck that runs the sequencer, so a larger cap gains
+little there, and the clock's drive of the sequencer is the lever that
+has not been tried.

@@ -447,6 +447,31 @@ ped_replica  error of the string's resistance at any code   at most 1 %
              against the designed scale, relative to code 4
 ============ ============================================== ============
 
+The leaves' runs in the clean-clone CI of commit 5db7243 gave the figures
+below, each on the leaf's own extraction. Every run ended in SIGNOFF PASS
+with no DRC violation in either deck and an LVS match.
+
+============ ============ ======== ======== ========
+Leaf         Unit         tt       ss_cold  ff_hot
+============ ============ ======== ======== ========
+ota_n        deg          66.7     75.5     58.5
+ota_p        deg          73.9     75.8     71.4
+sample_hold  mV           0.043    0.036    0.053
+injection    %            0.88     0.42     1.96
+bias         us           6.40     5.94     5.80
+csa_filter   kHz          1.91     1.60     2.36
+ped_dac      LSB          0.041    0.038    0.056
+pz_feedback  %            0.46     0.46     0.48
+sallen_key   %            0.11     0.09     0.21
+ped_replica  %            0.065    0.033    0.090
+============ ============ ======== ======== ========
+
+The sample_hold configuration also holds the planted layout fault
+layout_hold_cap_open, which leaves out the via3 that takes ch down to the
+top plates of CH, so that CH floats apart from the switch and the
+follower. Its LVS check catches it, as the core's catches
+layout_cpz_riser_open.
+
 The limits of the OTA margins and of the bias start-up are the channel's
 own rows. The pedestal limit is 0.1 % of the 0.2 V swing at out for
 300 fC. The injection cell is judged against its own Cinj because the kit
@@ -561,3 +586,63 @@ island that reaches no device, with three coupling capacitors and no DC
 path, and every operating point of the channel went singular at that
 node. umbcsa/extraction.py now leaves out capacitors on nets that no
 device or port reaches, and reports them (one in ped_dac).
+
+9 The channel on its drawn leaves
+=================================
+
+The table below gives every row of the channel's configuration at the
+three corners, first with the leaves other than the core simulated from
+their schematics (clean-clone CI of commit 3a68858) and then with every
+leaf from its merged extraction (clean-clone CI of commit 5db7243). Each
+cell holds the two figures in that order. The second run also carries
+the step caps of section 6 of the bench notes (Benches, design notes),
+which moved the gain by 0.04 % and the INL by 0.001 % at tt. The sequencer
+rows, which
+simulate no circuit, gave the same figures in both runs. Every row holds
+in both.
+
+==========================================================  =============  =============  =============
+Row                                                         tt             ss_cold        ff_hot
+==========================================================  =============  =============  =============
+ENC at 100 pF and 2 nA, shaper output                       1125 / 1126    1029 / 1032    1206 / 1206
+ENC, stretch                                                1125 / 1126    1029 / 1032    1206 / 1206
+Peaking time                                                3.04 / 3.09    3.62 / 3.68    2.47 / 2.51
+INL, 0 to 300 fC, held                                      0.086 / 0.076  0.037 / 0.037  0.137 / 0.124
+CSA loop phase margin, channel                              92.3 / 92.4    92.3 / 92.4    92.3 / 92.5
+Baseline sigma, 30 samples                                  4.52 / 4.72
+Test mode against external charge                           0.026 / 0.014  0.076 / 0.099  0.005 / 0.006
+Power                                                       0.882 / 0.882
+Return 20 us after 300 fC, stretch                          0.13 / 0.13    0.10 / 0.09    0.11 / 0.11
+Conversion gain, 100 fC held                                0.666 / 0.654  0.591 / 0.581  0.757 / 0.740
+PZ stage loop phase margin                                  71.2 / 68.0    79.1 / 75.8    63.2 / 60.3
+Shaper loop phase margin                                    73.3 / 72.6    76.4 / 75.8    70.3 / 69.5
+Bias start-up, ramp and zero-current                        2.9 / 2.9      3.0 / 3.1      2.7 / 2.7
+Power at every corner                                       0.882 / 0.882  0.654 / 0.655  1.133 / 1.134
+ENC at the held output, track mode                          1127 / 1129    1033 / 1036    1205 / 1206
+Test kept during a pulse against one kept during the guard  0.11 / 0.11    0.09 / 0.09    0.08 / 0.09
+Plate return from 1.5 V                                     109 / 111      134 / 137      79 / 81
+Plate return from 0.5 V                                     43.5 / 44.3    51.7 / 52.6    32.7 / 33.4
+CSA loop gain at 10 Hz                                      81.3 / 81.3    81.3 / 81.3    79.5 / 79.5
+Second of two 100 fC pulses 15 us apart                     0.15 / 0.18    0.19 / 0.16    0.21 / 0.15
+Peaking time at the trimmed code                            3.04 / 3.09    3.11 / 2.94    2.98 / 3.04
+Second of two pulses, at the trimmed code                   0.15 / 0.18    0.20 / 0.16    0.18 / 0.21
+Pole-zero residual 20 us after 300 fC, 30 samples           0.18 / 0.18
+ota_n least Vds - Vdsat                                     226 / 225      208 / 208      245 / 245
+ota_p least Vds - Vdsat                                     343 / 342      217 / 217      405 / 404
+Room of the baselines over the eight tau codes                             69 / 69        162 / 162
+Pedestal DAC DNL                                            0.035 / 0.041  0.031 / 0.037  0.049 / 0.055
+Baseline sigma after the pedestal trim, 30 samples          0.24 / 0.24
+Input charge per mV of vdd_in, 1 kHz to 1 MHz               1.43 / 1.46    1.63 / 1.65    1.45 / 1.43
+Input charge per mV of vdd, 1 kHz to 1 MHz                  0.102 / 0.118  0.114 / 0.131  0.100 / 0.115
+Model against transistors, held 100 fC                      0.78 / 0.99    1.38 / 1.78    0.89 / 0.95
+Model against transistors, trimmed code                     0.74 / 1.00    0.41 / 0.51    0.90 / 1.06
+==========================================================  =============  =============  =============
+
+The extraction moves the figures by little. The peaking time rises by
+0.04 to 0.06 us at every corner (3.68 us at ss_cold, against the limit of
+3.75 us), and the tau trim search now takes code 1 at ss_cold where it
+took code 2 (codes 4 and 6 at tt and ff_hot as before). The PZ loop's
+margin falls by about 3 deg, the gain by 1.5 to 2.2 % and the baseline
+sigma rises from 4.52 to 4.72 mV. The model's agreement moves from 1.38 to
+1.78 % at worst, against its limit of 3 %. These shifts were not traced
+to single nets.

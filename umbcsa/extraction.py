@@ -21,7 +21,7 @@ class ExtractionError(ValueError):
     """A netlist whose multipliers can't be read or don't agree."""
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Lines with their '+' continuations joined."""
     lines = []
     for line in text.splitlines():
@@ -45,7 +45,7 @@ def _count(value, line):
 def mismatched(text):
     """Device lines with an M whose mult is missing or differs from it."""
     found = []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         if not line[:1].lower() == "x":
             continue
         counts = COUNT.findall(line)
@@ -62,7 +62,7 @@ def mismatched(text):
 def add_mult(text):
     """The netlist with mult = M on every device line that has an M and no mult."""
     lines = []
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         counts = COUNT.findall(line) if line[:1].lower() == "x" else []
         if counts and not MULT.search(line):
             line = f"{line} mult={_count(counts[0], line)}"
@@ -80,7 +80,7 @@ def drop_floating(text):
     A metal island that reaches no device holds only coupling capacitors,
     which leave its node without a DC path and the operating point singular.
     """
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     reached = {"0"}
     for line in lines:
         words = line.split()
@@ -114,7 +114,7 @@ def main(argv=None):
             left = mismatched(text)
             if left:
                 raise ExtractionError(f"{len(left)} devices have M without an equal mult, the first: {left[0]}")
-            merged = sum(1 for line in _logical_lines(text) if line[:1].lower() == "x" and COUNT.search(line))
+            merged = sum(1 for line in logical_lines(text) if line[:1].lower() == "x" and COUNT.search(line))
             if merged == 0:
                 raise ExtractionError(f"{path} has no merged device")
             print(f"{merged} merged devices, each with mult equal to M")

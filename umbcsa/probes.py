@@ -22,6 +22,7 @@ import re
 import sys
 
 from . import inl, measure
+from .extraction import logical_lines
 
 # ------------------------------------------------------------------
 # Device lists
@@ -49,17 +50,6 @@ RULES = {
 BENCHES = {"ota_margin": "benches/ota_margin.sp", "bias_op": "benches/bias_op.sp"}
 LIST = re.compile(r"(?im)^(set\s+(\w+)\s*=\s*)\(([^)]*)\)\s*$")
 ECHO = re.compile(r"(?im)^\s*echo\s+(\w+)\s*=")
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def transistors(text, cell):

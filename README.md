@@ -33,52 +33,53 @@ SystemVerilog sequencer runs the hold and the test mode.
 ## Results
 
 The table below gives the figures of a clean-clone CI run (`bash .ci/run`,
-which ends in `make test`) of 2026-12-23 on commit 7562458 (signoff 1.6c),
-which ran `signoff run` on signoff/csa.toml (SIGNOFF PASS) and
-signoff/umbcsa.toml, whose 36 rows all passed (its faults are discussed
-under Use below).
-In the channel the charge amplifier core (csa) is simulated from its
-extracted layout (capacitance only), and every other block from its
-schematic netlist. Every bench models the detector returned to vdd_in. Each
+which ends in `make test`) of 2026-12-23 on commit 5db7243 (signoff 1.6c),
+which ran `signoff run` on signoff/csa.toml, on the configuration of each
+other drawn leaf (all SIGNOFF PASS) and on signoff/umbcsa.toml, whose 36
+rows all passed (its faults are discussed under Use below).
+In the channel every leaf is simulated from the merged extraction of its
+drawn layout (capacitance only), and the nets between the leaves, whose
+top level is not drawn yet, carry estimated loads. Every bench models the
+detector returned to vdd_in. Each
 figure is the bench's worst at the corner named. The corners are tt
 (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives) and ff_hot (ff,
 1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1125 | 1029 | 1206 | met |
-| ENC, stretch | at most 1800 e- | 1125 | 1029 | 1206 | met |
-| Peaking time | 2.25 to 3.75 us | 3.04 | 3.62 | 2.47 | met |
-| INL, 0 to 300 fC, held | at most 2 % | 0.086 | 0.037 | 0.137 | met |
-| CSA loop phase margin, channel | at least 60 deg | 92.3 | 92.3 | 92.3 | met |
+| ENC at 100 pF and 2 nA, shaper output | at most 2500 e- | 1126 | 1032 | 1206 | met |
+| ENC, stretch | at most 1800 e- | 1126 | 1032 | 1206 | met |
+| Peaking time | 2.25 to 3.75 us | 3.09 | 3.68 | 2.51 | met |
+| INL, 0 to 300 fC, held | at most 2 % | 0.076 | 0.037 | 0.124 | met |
+| CSA loop phase margin, channel | at least 60 deg | 92.4 | 92.4 | 92.5 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
-| Baseline sigma, 30 samples | at most 25 mV | 4.52 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.026 | 0.076 | 0.005 | met |
+| Baseline sigma, 30 samples | at most 25 mV | 4.72 | | | met (tt) |
+| Test mode against external charge | at most 3 % | 0.014 | 0.099 | 0.006 | met |
 | Power | at most 1.2 mW | 0.882 | | | met (tt) |
-| Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.10 | 0.11 | met |
-| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.666 | 0.591 | 0.757 | met |
-| PZ stage loop phase margin | at least 45 deg | 71.2 | 79.1 | 63.2 | met |
-| Shaper loop phase margin | at least 45 deg | 73.3 | 76.4 | 70.3 | met |
-| Bias start-up, ramp and zero-current | at most 50 us | 2.9 | 3.0 | 2.7 | met |
-| Power at every corner | at most 1.2 mW | 0.882 | 0.654 | 1.133 | met |
-| ENC at the held output, track mode | at most 1800 e- | 1127 | 1033 | 1205 | met |
-| Test kept during a pulse against one kept during the guard | at most 3 % | 0.11 | 0.09 | 0.08 | met |
-| Plate return from 1.5 V | at most 200 us | 109 | 134 | 79 | met |
-| Plate return from 0.5 V | at least 20 us | 43.5 | 51.7 | 32.7 | met |
+| Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.09 | 0.11 | met |
+| Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.654 | 0.581 | 0.740 | met |
+| PZ stage loop phase margin | at least 45 deg | 68.0 | 75.8 | 60.3 | met |
+| Shaper loop phase margin | at least 45 deg | 72.6 | 75.8 | 69.5 | met |
+| Bias start-up, ramp and zero-current | at most 50 us | 2.9 | 3.1 | 2.7 | met |
+| Power at every corner | at most 1.2 mW | 0.882 | 0.655 | 1.134 | met |
+| ENC at the held output, track mode | at most 1800 e- | 1129 | 1036 | 1206 | met |
+| Test kept during a pulse against one kept during the guard | at most 3 % | 0.11 | 0.09 | 0.09 | met |
+| Plate return from 1.5 V | at most 200 us | 111 | 137 | 81 | met |
+| Plate return from 0.5 V | at least 20 us | 44.3 | 52.6 | 33.4 | met |
 | CSA loop gain at 10 Hz | at least 74 dB | 81.3 | 81.3 | 79.5 | met |
-| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.15 | 0.19 | 0.21 | met |
-| Peaking time at the trimmed code | 2.85 to 3.15 us | 3.04 | 3.11 | 2.98 | met |
-| Second of two pulses, at the trimmed code | at most 1 % | 0.15 | 0.20 | 0.18 | met |
+| Second of two 100 fC pulses 15 us apart | at most 1 % | 0.18 | 0.16 | 0.15 | met |
+| Peaking time at the trimmed code | 2.85 to 3.15 us | 3.09 | 2.94 | 3.04 | met |
+| Second of two pulses, at the trimmed code | at most 1 % | 0.18 | 0.16 | 0.21 | met |
 | Pole-zero residual 20 us after 300 fC, 30 samples | at most 1 % | 0.18 | | | met (tt) |
-| ota_n least Vds - Vdsat | at least 50 mV | 226 | 208 | 245 | met |
-| ota_p least Vds - Vdsat | at least 50 mV | 343 | 217 | 405 | met |
+| ota_n least Vds - Vdsat | at least 50 mV | 225 | 208 | 245 | met |
+| ota_p least Vds - Vdsat | at least 50 mV | 342 | 217 | 404 | met |
 | Room of the baselines over the eight tau codes | at least 50 mV | | 69 | 162 | met (ss_cold, ff_hot) |
-| Pedestal DAC DNL | at most 0.5 LSB | 0.035 | 0.031 | 0.049 | met |
+| Pedestal DAC DNL | at most 0.5 LSB | 0.041 | 0.037 | 0.055 | met |
 | Baseline sigma after the pedestal trim, 30 samples | at most 1 mV | 0.24 | | | met (tt) |
-| Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.43 | 1.63 | 1.45 | met |
-| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.102 | 0.114 | 0.100 | met |
-| Model against transistors, held 100 fC | at most 3 % | 0.78 | 1.38 | 0.89 | met |
-| Model against transistors, trimmed code | at most 3 % | 0.74 | 0.41 | 0.90 | met |
+| Input charge per mV of vdd_in, 1 kHz to 1 MHz | at most 3 fC/mV | 1.46 | 1.65 | 1.43 | met |
+| Input charge per mV of vdd, 1 kHz to 1 MHz | at most 0.5 fC/mV | 0.118 | 0.131 | 0.115 | met |
+| Model against transistors, held 100 fC | at most 3 % | 0.99 | 1.78 | 0.95 | met |
+| Model against transistors, trimmed code | at most 3 % | 1.00 | 0.51 | 1.06 | met |
 | Sequencer testbench failures | 0 | 0 | | | met (one run) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met (one run) |
 | Sequencer routing violations | 0 | 0 | | | met (one run) |
@@ -88,11 +89,18 @@ figure is the bench's worst at the corner named. The corners are tt
 The ENC at the held output is read in track mode, where the follower's
 bandwidth also filters the shaper's noise above about 1.5 MHz. A hold
 freezes that noise on CH in full, and the enc_held bench prints the ENC on
-CH beside its row: 1149, 1052 and 1229 e- at tt, ss_cold and ff_hot, about
+CH beside its row: 1151, 1055 and 1230 e- at tt, ss_cold and ff_hot, about
 2 % above the shaper's (doc/notes_noise.rst).
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
-DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). The rows
+DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). Each
+other leaf has a configuration of its own with one row on the leaf alone
+(doc/notes_layout.rst, section 7), and doc/notes_layout.rst, section 9,
+gives every row of the channel with the leaves from their schematics and
+from their extractions. The leaves total 0.33 mm2 (datasheet section 10).
+The crossings, the records and the model records that the datasheet quotes
+were run before the leaves were drawn and are not yet rerun on them
+(signoff/pending, datasheet_records). The rows
 from the power at every corner to the supply rows are the project's own.
 The power, held ENC and supply rows hold the channel where its user reads
 it, the kept tests and the plate returns guard the test mode, and the loop
@@ -161,20 +169,25 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what the project uses and then calls
-`make test`. A clean-clone CI of commit 7562458 (empty HOME, `CI=true`,
-2026-12-23) took 23.0 minutes wall on 8 cores and 136.3 CPU minutes (user
-133.8 plus sys 2.6, measured with `time`), against a budget of 150 CPU
-minutes, and one of commit 3ce76ce, with the same benches and circuits,
-took 20.7 minutes wall and 121.6 CPU minutes (user 119.2 plus sys 2.3), so
-the same work varies by about 15 CPU minutes from run to run here. Each
-run gave the figures above; pytest passed 192 tests, signoff/csa.toml and signoff/umbcsa.toml
-both ended SIGNOFF PASS, and the umbcsa run passed its 36 spec rows and
-caught its four planted faults. The fault channel_hold_from_pz, which
-feeds the sample-and-hold from pz_out, is caught by model_agreement at
-99.3 to 99.6 %. The baseline, test-mode and repeat benches run with a
-larger step cap than before, which took about 17 CPU minutes off CI. The
-largest figure that moved is the test-mode error at ss_cold, from 0.107 to
-0.076 % (doc/notes_benches.rst, section 5).
+`make test`. A clean-clone CI of commit 5db7243 (empty HOME, `CI=true`,
+2026-12-23), with every leaf simulated from its extraction, took 30.8
+minutes wall on 8 cores and 183.6 CPU minutes (user 180.9 plus sys 2.7,
+measured with `time`). That is over the budget of 150 CPU minutes, and it
+stands in [signoff/pending](signoff/pending) as ci_cpu_budget. With the
+leaves other than the core from their schematics, the clean-clone CIs of
+commits 7562458 and 3ce76ce had taken 136.3 and 121.6 CPU minutes, so the
+same work varies by about 15 CPU minutes from run to run here. The run of
+5db7243 gave the figures above. pytest passed 201 tests, the
+configurations of the csa core and of the ten other leaves ended SIGNOFF
+PASS, and signoff/umbcsa.toml ended SIGNOFF PASS with its 36 spec rows and
+its four planted faults caught (channel_hold_from_pz by model_agreement at
+99.2 to 99.6 %, bias_startup_open by bias_startup at 240 us). The core's
+layout fault and the
+sample-and-hold's (layout_hold_cap_open, a via left out so that CH
+floats) are caught by their cells' LVS. The bias start-up fault is planted
+in the drawn layout as well as the schematic, so that the channel's
+extraction carries it. The channel, inl and model csa_step decks run with
+larger step caps than before (doc/notes_benches.rst, section 6).
 
 `make netlists` writes the leaf cells' netlists into build/xschem, `make rtl`
 compiles the sequencer for d_cosim, `make flow` runs it through the
