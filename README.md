@@ -176,8 +176,11 @@ measured with `time`). That is over the budget of 150 CPU minutes, and it
 stands in [signoff/pending](signoff/pending) as ci_cpu_budget. With the
 leaves other than the core from their schematics, the clean-clone CIs of
 commits 7562458 and 3ce76ce had taken 136.3 and 121.6 CPU minutes, so the
-same work varies by about 15 CPU minutes from run to run here. The run of
-5db7243 gave the figures above. pytest passed 201 tests, the
+same work varies by about 15 CPU minutes from run to run here. A second
+clean-clone CI, of commit d764462, which changed only documents and the
+reading of netlist lines, took 30.0 minutes wall and 180.8 CPU minutes
+(user 178.2 plus sys 2.7) and gave the same figures to the printed digits.
+The run of 5db7243 gave the figures above. pytest passed 201 tests, the
 configurations of the csa core and of the ten other leaves ended SIGNOFF
 PASS, and signoff/umbcsa.toml ended SIGNOFF PASS with its 36 spec rows and
 its four planted faults caught (channel_hold_from_pz by model_agreement at
