@@ -39,7 +39,8 @@ extracted layout. The sign-off rows of the CI run (section 9 and the
 README) simulate every leaf from its extracted layout (capacitance only),
 with estimated loads on the nets between the leaves, whose top level is
 not drawn yet. The records, the crossings and the model records quoted in
-the other sections came before the leaves were drawn. In them the charge
+the other sections came before the leaves were drawn, all but the baseline
+split of section 8.7. In them the charge
 amplifier core (csa) is simulated from its extracted layout and every
 other block from its schematic netlist with estimated wire loads, and
 each names its commit. The
@@ -568,21 +569,27 @@ split the later rise among the circuits of the noise work.
 
 The held baseline over 30 mismatch samples at tt was split into the steps
 of the chain, read in track mode before the hold, at the untrimmed codes
-(`make baseline_shares` of 2026-12-23 on commit c6b05e9,
-doc/baseline_shares.rst). The share of a step is its covariance with the
-held baseline over the variance of the held baseline.
+(`make baseline_shares` of 2026-12-23 on commit 93d37e9, every leaf from
+its extracted layout, doc/baseline_shares.rst). The share of a step is its
+covariance with the held baseline over the variance of the held baseline.
 
 =========================================  ==========  =========
 Step                                       Sigma (mV)  Share (%)
 =========================================  ==========  =========
-vref, the CSA's input replica              0.82        5
-ota_n offset (pz - vref)                   1.29        15
-Iped through Rfb (pz_out - pz)             2.43        25
-Shaper (shaper_out - pz_out)               2.17        22
-Follower in track mode (out - shaper_out)  2.76        33
+vref, the CSA's input replica              0.98        9
+ota_n offset (pz - vref)                   1.40        2
+Iped through Rfb (pz_out - pz)             2.29        19
+Shaper (shaper_out - pz_out)               2.78        10
+Follower in track mode (out - shaper_out)  3.76        60
 Pedestal of the hold                       0.01        0
-Held baseline                              4.52        100
+Held baseline                              4.72        100
 =========================================  ==========  =========
+
+On commit c6b05e9, with the leaves other than the core from their
+schematics, the same record gave vref 0.82, ota_n 1.29, Iped 2.43, shaper
+2.17 and follower 2.76 mV, with a held baseline of 4.52 mV. On the drawn
+leaves the follower step rises most, from 2.76 to 3.76 mV. No run has yet
+split that rise among the follower's devices.
 
 The same record on commit 905ff9c, before the trims, gave 1.29 mV for the
 Iped step and 3.92 mV for the follower, with the same held baseline of
