@@ -38,9 +38,9 @@ beside it, and says whether it comes from the model, the schematic or the
 extracted layout. The sign-off rows of the CI run (section 9 and the
 README) simulate every leaf from its extracted layout (capacitance only),
 with estimated loads on the nets between the leaves, whose top level is
-not drawn yet. The records, the crossings and the model records quoted in
-the other sections came before the leaves were drawn, all but the baseline
-split of section 8.7. In them the charge
+not drawn yet. The records and the crossings quoted in the other
+sections came before the leaves were drawn, all but the model of section
+5 and the baseline split of section 8.7. In them the charge
 amplifier core (csa) is simulated from its extracted layout and every
 other block from its schematic netlist with estimated wire loads, and
 each names its commit. The
@@ -388,22 +388,21 @@ the CSA's rise and a slow residual of the cancellation), the pole-zero
 stage's transresistance and tau0, the shaper's double pole, and the
 follower's DC transfer. The noise is the input-referred spectrum solved at
 20, 100 and 200 pF, passed through the chain. The table below gives the
-model's figures of `make model_records` of 2026-12-23 on commit c6b05e9,
-at the untrimmed codes. The transistor line is the same run's whole
-channel, with the csa core from its extracted layout and every other block
-from its schematic.
+model's figures of `make model_records` of 2026-12-23 on commit 93d37e9,
+at the untrimmed codes, with every leaf from its extracted layout. The
+transistor line is the same run's whole channel.
 
 =======================================  =======  =======  =======
 Figure (model)                           tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
-Held 100 fC signal (mV)                  67.15    59.89    76.33
-Held 100 fC signal, transistors (mV)     66.63    59.08    75.66
-Conversion gain (mV/fC)                  0.672    0.599    0.763
-Peaking time at the shaper (us)          3.06     3.65     2.50
-INL, 0 to 300 fC on a 5 fC grid (%)      0.080    0.046    0.100
-ENC at 100 pF (e-)                       1127     1024     1209
-ENC intercept, 0 to 200 pF (e-)          702      706      680
-ENC slope, 0 to 200 pF (e-/pF)           4.71     3.57     5.77
+Held 100 fC signal (mV)                  66.01    59.11    74.74
+Held 100 fC signal, transistors (mV)     65.36    58.08    74.04
+Conversion gain (mV/fC)                  0.660    0.591    0.747
+Peaking time at the shaper (us)          3.11     3.71     2.55
+INL, 0 to 300 fC on a 5 fC grid (%)      0.090    0.063    0.122
+ENC at 100 pF (e-)                       1128     1023     1208
+ENC intercept, 0 to 200 pF (e-)          709      711      688
+ENC slope, 0 to 200 pF (e-/pF)           4.65     3.52     5.68
 662 keV FWHM at 100 pF (%)               2.018    2.017    2.019
 =======================================  =======  =======  =======
 
@@ -413,7 +412,7 @@ charge from the pz current and the follower alone. Its fitted parameters
 are in doc/model.rst. The 662 keV line width of Ce:GAGG (57,000
 photons/MeV, APD quantum efficiency 0.8, gain 50, excess noise factor 2.2)
 is set by the photoelectron statistics. With the ENC on the hold capacitor
-(1149, 1052 and 1229 e-, section 6) in place of the shaper's it reads
+(1151, 1055 and 1230 e-, section 6) in place of the shaper's it reads
 2.018 %, 2.017 % and 2.019 % at tt, ss_cold and ff_hot, so the hold path
 leaves it unchanged to the printed digits.
 
@@ -422,8 +421,9 @@ leaves it unchanged to the printed digits.
 
 The ENC against detector capacitance is shown below at 2 nA of leakage,
 from the model (lines) and from the enc bench at 20, 50, 100, 150 and
-200 pF (points, `make model_records` of 2026-12-23 on commit c6b05e9). The
-model lies within 1.3 % of the transistors from 20 to 200 pF.
+200 pF (points, `make model_records` of 2026-12-23 on commit 93d37e9, every
+leaf from its extracted layout). The model lies within 1.5 % of the
+transistors from 20 to 200 pF.
 
 .. image:: img/enc_capacitance.png
 
@@ -433,9 +433,9 @@ section 4.1. The table below gives them.
 ==================================================  =======  =======  =======
 ENC (e- rms)                                        tt       ss_cold  ff_hot
 ==================================================  =======  =======  =======
-Shaper output (row enc)                             1125     1029     1206
-Held output in track mode (row enc_held)            1127     1033     1205
-Hold capacitor, integrated to 10 GHz                1149     1052     1229
+Shaper output (row enc)                             1126     1032     1206
+Held output in track mode (row enc_held)            1129     1036     1206
+Hold capacitor, integrated to 10 GHz                1151     1055     1230
 ==================================================  =======  =======  =======
 
 In track mode the follower's bandwidth filters the shaper's noise above
@@ -449,7 +449,8 @@ and the devices of the shaper amplifier (158 to 180 e- each).
 
 The pedestal current now reaches pz through the filter of ped_dac (section
 3.5), which took the ENC at the shaper from 1173 to 1125 e- at tt. In the
-enc bench's log at tt, Mo, the device that drives Iped into pz, gives
+enc bench's log at tt (CI of commit 7562458, leaves from their
+schematics), Mo, the device that drives Iped into pz, gives
 289 e-, the filter's resistor devices 121 e- and the DAC string's 32 units
 in circuit at the untrimmed code 89 e- (99 and 78 e- at ss_cold and
 ff_hot, against an aim of 100 e-). A code near 63 puts all 63 units in
@@ -462,8 +463,9 @@ which no run has measured.
 The deviation of the held output from its fitted line is shown below, for
 the inl bench's seven charges of each corner (points, `signoff sim
 signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-23 on commit
-c6b05e9, the same circuits as the run of section 4.1, which gave the same
-INL to the printed digits) and for
+c6b05e9, the circuits of the CI of commit 7562458, which gave the same INL
+to the printed digits, with the leaves other than the core from their
+schematics) and for
 the model on a 5 fC grid (dashed, `make model_records`). The transistors'
 INL is at most 0.137 % of full scale, at ff_hot; before the trims it was at
 most 0.096 % (commit ce0c029).
@@ -475,8 +477,9 @@ most 0.096 % (commit ce0c029).
 
 The records below were run outside CI by `make records` (doc/records.rst:
 every record on commit 1166036 of 2026-12-22 but the change of the tau
-code, which is on commit 260f1ba), `make model_records` and `make
-baseline_shares` (commit c6b05e9). These commits have the same circuits.
+code, which is on commit 260f1ba, both with the leaves other than the core
+from their schematics), `make model_records` and `make baseline_shares`
+(commit 93d37e9, every leaf from its extracted layout).
 Each section names its run, and every run of them ended normally.
 
 8.1 Supply rejection

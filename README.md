@@ -129,7 +129,8 @@ c6b05e9). The untrimmed misses stand in [signoff/pending](signoff/pending)
 as the floor of the kit's spread before trim. The records, the model
 records and the baseline shares were run again on the trim circuits
 (commits 1166036, 260f1ba and c6b05e9, which have the same circuits), and
-the baseline shares once more on the extracted leaves (commit 93d37e9).
+the model records and the baseline shares once more on the extracted leaves
+(commit 93d37e9).
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
@@ -211,7 +212,7 @@ The records run outside CI, and each writes its own document:
 | `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
 | `make records-trig_delay` | held signal against the trigger delay, in doc/records.rst | about 5.5 minutes |
 | `make records-trim_change` | out after a change of the tau code and after power-up at codes 0 and 7, in doc/records.rst | 10 minutes (2 runs at once, 15 CPU minutes) on commit 260f1ba |
-| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | 12 minutes (27 CPU minutes) on commit c6b05e9, beside other runs |
+| `make model_records` | doc/model.rst, doc/img/enc_capacitance.png | 9.8 minutes (28 CPU minutes) on commit 93d37e9, on the extracted leaves, beside make baseline_shares |
 | `make baseline_shares` | doc/baseline_shares.rst | 5.4 minutes (18 CPU minutes) on commit 93d37e9, on the extracted leaves, beside make model_records |
 | `make plots` | doc/img/pulse.png, doc/img/linearity.png (after a signoff run and model_records) | about 1 minute |
 
