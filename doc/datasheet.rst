@@ -148,9 +148,13 @@ hold past the peak, and 0.5 us of delay costs 4.4 % of the signal at tt
 A rising edge on test_en starts a test sequence in the same way, and inj
 rises on the start edge. The injection cell then switches the far plate
 of Cinj (0.2 pF) from vss to vtest, which puts Cinj times vtest on the
-input. hold rises after hold_dly periods and falls with test_en. The plate
-then returns to vss through a current-limited ramp, slow enough for Mf to
-take the returned charge without driving the CSA output out of its range.
+input. Cinj in the test-mode row is the extracted cell's whole capacitance
+from the plate to the input, the MIM and about 2.3 fF of plate wiring, and
+the test charge carries both. Against the MIM's value alone the test
+charge is about 1 % larger. hold rises after hold_dly periods and falls
+with test_en. The plate then returns to vss through a current-limited
+ramp, slow enough for Mf to take the returned charge without driving the
+CSA output out of its range.
 The ramp reaches 1 % of a 1.5 V step after 109 us at tt, 134 us at ss_cold
 and 79 us at ff_hot, and of a 0.5 V step after 43.5 us, 51.7 us and
 32.7 us (repeat bench, clean-clone CI of 2026-12-23 on commit 7562458).
@@ -264,7 +268,9 @@ After power-up at either end code out settles within 1 mV in 1.8 to 2.4 ms
 The table below gives the figures of the signoff runs of a clean-clone CI
 (`bash .ci/run`, which ends in `make test`) of 2026-12-23 on commit 5db7243
 (signoff 1.6c) at the three corners, with every leaf simulated from its
-extracted layout. The external charge is
+extracted layout. Cinj in the test-mode row is the extracted cell's whole
+capacitance from the plate to the input, the MIM and about 2.3 fF of plate
+wiring (section 3.2). The external charge is
 a 10 ns current pulse through the detector model (100 pF, 2 nA, returned to
 vdd_in), except for the ENC, whose gain comes from a 10 fC pulse with a
 90 ns decay. The core alone is the drawn csa cell in its own configuration,
@@ -528,9 +534,11 @@ record). The hold count stays at 30, 36 and 25.
 
 After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
 after 21.8 us at tt, 22.0 us at ss_cold and 20.9 us at ff_hot, with an
-undershoot of at most 0.23 % of the 100 fC peak. A 100 fC pulse held 20 us
-after the overload reads up to 0.95 % high, and 40 us and 80 us after it
-within 0.17 % (overload record).
+undershoot of at most 0.23 % of the 100 fC peak. At tt, ss_cold and
+ff_hot a 100 fC pulse held 20 us after the overload reads up to 0.95 %
+high, and 40 us and 80 us after it within 0.17 % (overload record). At
+85 C with typical or slow transistors the CSA output has not recovered
+20 us after 1 pC, and a pulse held then reads far high.
 
 8.4 Clock phase
 ---------------

@@ -543,3 +543,24 @@ circuits.
      - Rows baseline_trimmed (at most 1 mV sigma over 30 samples after
        trim) and ped_dac_dnl (at most 0.5 LSB at every corner) in CI.
 
+7 Review of the datasheet
+=========================
+
+The row below is a finding on what the datasheet says of the test charge
+and of the overload.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Cinj omitted 2.3 fF of plate wiring, and the overload figures did
+       not hold at 85 C with typical or slow transistors.
+     - minor
+     - Datasheet sections 3.2, 4.1 and 8.3 say so.
+     - Row test_mode and the overload record.

@@ -54,7 +54,7 @@ figure is the bench's worst at the corner named. The corners are tt
 | CSA loop phase margin, channel | at least 60 deg | 92.4 | 92.4 | 92.5 | met |
 | CSA loop phase margin, drawn core alone | at least 60 deg | 89.3 | 88.8 | 89.3 | met |
 | Baseline sigma, 30 samples | at most 25 mV | 4.72 | | | met (tt) |
-| Test mode against external charge | at most 3 % | 0.014 | 0.099 | 0.006 | met |
+| Test mode against Cinj x step, Cinj with its plate wiring | at most 3 % | 0.014 | 0.099 | 0.006 | met |
 | Power | at most 1.2 mW | 0.882 | | | met (tt) |
 | Return 20 us after 300 fC, stretch | at most 1 % | 0.13 | 0.09 | 0.11 | met |
 | Conversion gain, 100 fC held | 0.4 to 2.0 mV/fC (tt), 0.3 to 2.5 | 0.654 | 0.581 | 0.740 | met |
@@ -91,6 +91,11 @@ bandwidth also filters the shaper's noise above about 1.5 MHz. A hold
 freezes that noise on CH in full, and the enc_held bench prints the ENC on
 CH beside its row: 1151, 1055 and 1230 e- at tt, ss_cold and ff_hot, about
 2 % above the shaper's (doc/notes_noise.rst).
+
+Cinj in the test-mode row is the extracted cell's whole capacitance from
+the plate to the input, the MIM and about 2.3 fF of plate wiring, and the
+test charge carries both. Against the MIM's value alone the test charge is
+about 1 % larger (datasheet section 3.2).
 
 The drawn core alone is the row of signoff/csa.toml, whose run also passed
 DRC in both decks, LVS and the planted layout fault (SIGNOFF PASS). Each
