@@ -37,7 +37,7 @@ def pulse():
     top.set_xlabel("time after the charge (us)")
     top.set_ylabel("shaper output (mV)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title("Tracked 100 fC event at the three corners (pulse bench, extracted csa core)", fontsize=9)
+    top.set_title("Tracked 100 fC event at the three corners (pulse bench, every leaf extracted)", fontsize=9)
 
     data = np.loadtxt(PULSES / "tt" / "pulse.txt")
     time = data[:, 0] * 1e6
