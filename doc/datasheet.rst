@@ -10,9 +10,9 @@ Ce:GAGG scintillator, for a hard X-ray monitor ASIC on SKY130, supplied at
 1.71 to 1.89 V over -40 to 85 C. The APD anode drives the input directly,
 so the signal charge and the detector leakage both flow into the channel.
 A charge of 0 to 300 fC becomes a held voltage on a 2 pF load at about
-0.67 mV/fC, which a system ADC reads. The ENC is about 1170 e- rms at
-100 pF and 2 nA at the shaper output and about 1190 e- on the hold
-capacitor that the ADC reads. The detector returns to vdd_in, the
+0.67 mV/fC, which a system ADC reads. The ENC at tt is about 1130 e- rms
+at 100 pF and 2 nA at the shaper output and about 1150 e- on the hold
+capacitor that the ADC reads (section 6). The detector returns to vdd_in, the
 channel's detector reference pin.
 
 The charge-sensitive amplifier (CSA) is a folded cascode whose input is an
@@ -38,12 +38,12 @@ beside it, and says whether it comes from the model, the schematic or the
 extracted layout. The sign-off rows of the CI run (section 9 and the
 README) simulate every leaf from its extracted layout (capacitance only),
 with estimated loads on the nets between the leaves, whose top level is
-not drawn yet. The records and the crossings quoted in the other
-sections came before the leaves were drawn, all but the model of section
-5 and the baseline split of section 8.7. In them the charge
-amplifier core (csa) is simulated from its extracted layout and every
-other block from its schematic netlist with estimated wire loads, and
-each names its commit. The
+not drawn yet. The crossings, the records, the model and the baseline
+split were run on the same extracted leaves, and each names its commit.
+The noise shares of section 6 came before the leaves were drawn, with the
+charge amplifier core (csa) from its extracted layout and every other
+block from its schematic netlist with estimated wire loads, and name
+their run. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C, high passives)
 and ff_hot (ff, 1.89 V, 85 C, low passives). ngspice has no periodic noise
 analysis, so every noise figure is an estimate from .noise, at the shaper
@@ -112,34 +112,34 @@ in track mode and hold at the nearest count, which gave the counts below
 (channel bench, in the run of section 4.1). The peak at the shaper moves by
 0.24 us from -40 to 85 C at tt (temperature record, section 8.5), about one
 clock period either side of 27 C, and the hold delay scan at tt shows that
-one count from the best costs 0.05 % to 0.30 % of the signal (section 8.8).
+one count from the best costs 0.13 % to 0.19 % of the signal (section 8.8).
 
 =========  ============================  ==================  ==========
 Corner     Conditions                    Peak after charge   hold_dly
 =========  ============================  ==================  ==========
-tt         tt, 1.80 V, 27 C              3.04 us             30
-ss_cold    ss, 1.71 V, -40 C, high RC    3.63 us             36
-ff_hot     ff, 1.89 V, 85 C, low RC      2.47 us             25
+tt         tt, 1.80 V, 27 C              3.10 us             31
+ss_cold    ss, 1.71 V, -40 C, high RC    3.69 us             37
+ff_hot     ff, 1.89 V, 85 C, low RC      2.52 us             25
 =========  ============================  ==================  ==========
 
 The figure below shows the shaper output for 100 fC at the three corners,
 and at tt one event tracked and one held, with the CSA, pole-zero and held
-outputs and hold (pulse bench, `make plots` of 2026-12-22 on the files of
-commit ce3c5cb, extracted csa core).
+outputs and hold (pulse bench, `make plots` of 2026-12-23 on commit
+2416495, every leaf from its extracted layout).
 
 .. image:: img/pulse.png
 
 A charge that arrives anywhere within the 100 ns of its counting clock
-period is held within 0.05 % of the same value at ff_hot, where the pulse
+period is held within 0.2 % of the same value at ff_hot, where the pulse
 is fastest (clock-phase record, section 8.4).
 
 On a tester, hold_dly is set for each die by running the test mode at each
 count near the peak and keeping the count of the largest held signal. That
 scan keeps the table's count at every corner (hold delay scan, section
 8.8). In a self-triggered system trig follows the charge, and the counting
-edge comes 0.29 us after trig, so the count that meets the peak is two
+edge comes 0.29 us after trig, so the count that meets the peak is three
 less than in the table (28 at tt). A discriminator delay then moves the
-hold past the peak, and 0.5 us of delay costs 4.4 % of the signal at tt
+hold past the peak, and 0.5 us of delay costs 3.6 % of the signal at tt
 (trigger delay record, section 8.9).
 
 3.2 Test mode
@@ -155,9 +155,9 @@ charge is about 1 % larger. hold rises after hold_dly periods and falls
 with test_en. The plate then returns to vss through a current-limited
 ramp, slow enough for Mf to take the returned charge without driving the
 CSA output out of its range.
-The ramp reaches 1 % of a 1.5 V step after 109 us at tt, 134 us at ss_cold
-and 79 us at ff_hot, and of a 0.5 V step after 43.5 us, 51.7 us and
-32.7 us (repeat bench, clean-clone CI of 2026-12-23 on commit 7562458).
+The ramp reaches 1 % of a 1.5 V step after 111 us at tt, 137 us at ss_cold
+and 81 us at ff_hot, and of a 0.5 V step after 44.3 us, 52.6 us and
+33.4 us (repeat bench, in the run of section 4.1).
 
 The sequencer therefore takes no start of either kind for 2000 clock
 periods (200 us) after a test is released, so the least test period is
@@ -178,9 +178,9 @@ rst_n rises. From power-up with every input unknown, inj and hold are never
 unknown once reset has been asserted (reset test, section 9).
 
 After a 100 us supply ramp the bias cell starts within 10 us. The channel
-input settles within 1 % 1.54 ms after the end of the ramp at tt, 1.73 ms
-at ss_cold and 1.31 ms at ff_hot, and the shaper output within 1 mV after
-2.22 ms, 2.10 ms and 2.11 ms (power-up record, section 8.6). The detector,
+input settles within 1 % 1.56 ms after the end of the ramp at tt, 1.75 ms
+at ss_cold and 1.32 ms at ff_hot, and the shaper output within 1 mV after
+2.24 ms, 2.11 ms and 2.12 ms (power-up record, section 8.6). The detector,
 returned to vdd_in, lifts the input with the ramp, and until Mf has pulled
 the input down to its level the CSA output sits at the bottom rail.
 
@@ -191,8 +191,8 @@ The input sits one source-gate voltage of the input array below vdd_in and
 follows it, so vdd_in is the detector's reference pin. The APD's bias
 filter and its leakage path must return to vdd_in, not to vss. The
 detector's far plate then moves with the input, and 1 mV on vdd_in reads as
-at most 1.62 fC at the input between 1 kHz and 1 MHz (row
-vdd_in_rejection). Returned to vss, the same 100 pF detector reads vdd_in
+at most 1.65 fC at the input between 1 kHz and 1 MHz (row
+vdd_in_rejection, section 4.2). Returned to vss, the same 100 pF detector reads vdd_in
 as about 147 fC per mV, so an ordinary regulator on vdd_in would then
 exceed the channel's own ENC several times over. vdd_in also sets the
 reference of the pole-zero stage, so the held output follows a slow drift
@@ -215,46 +215,47 @@ pedestal step hold at every tau code, and the codes are set in this order:
    the baseline at two codes, because the DAC is linear.
 
 The scale of each tau code, against code 4, is given below with the
-peaking time of 100 fC at each corner (tau_trim bench, clean-clone CI of commit 7562458). The code
-that the search picks at a corner is marked with an asterisk.
+peaking time of 100 fC at each corner (tau_trim bench, in the run of
+section 4.1). The code that the search picks at a corner is marked with an
+asterisk.
 
 =====  =======  =========  =========  =========
 Code   Scale    tt (us)    ss_cold    ff_hot
 =====  =======  =========  =========  =========
-0      0.664    2.276      2.696      1.866
-1      0.736    2.436      2.886      1.991
-2      0.815    2.611      3.106*     2.131
-3      0.904    2.816      3.351      2.291
-4      1.000    3.036*     3.621      2.466
-5      1.130    3.336      3.981      2.701
-6      1.278    3.676      4.396      2.976*
-7      1.450    4.076      4.876      3.296
+0      0.664    2.316      2.736      1.906
+1      0.736    2.476      2.936*     2.026
+2      0.815    2.661      3.156      2.171
+3      0.904    2.861      3.406      2.331
+4      1.000    3.086*     3.676      2.511
+5      1.130    3.391      4.046      2.756
+6      1.278    3.741      4.466      3.036*
+7      1.450    4.146      4.956      3.361
 =====  =======  =========  =========  =========
 
 The pedestal DAC's figures are given below (ped_dac bench, same run). The
 step and the range are those of the PZ baseline, and out follows it with
 the follower's gain of about 0.96. The range covers more than five times the
-baseline sigma of 4.52 mV on either side. The DAC moves the reference of the
+baseline sigma of 4.72 mV on either side. The DAC moves the reference of the
 pedestal current, which is filtered at about 2 kHz before it reaches pz,
 so its noise stays off the input (section 6).
 
 =================================  =======  =======  =======
 Figure                             tt       ss_cold  ff_hot
 =================================  =======  =======  =======
-Step at pz (mV)                    0.819    0.838    0.862
-Largest DNL (LSB)                  0.035    0.031    0.049
+Step at pz (mV)                    0.818    0.837    0.862
+Largest DNL (LSB)                  0.041    0.037    0.055
 Shift at code 0, against 32 (mV)   +26.2    +26.8    +27.6
-Shift at code 63, against 32 (mV)  -25.4    -26.0    -26.7
+Shift at code 63, against 32 (mV)  -25.3    -25.9    -26.7
 Current of the cell (uA)           1.81     1.39     2.30
 =================================  =======  =======  =======
 
 After trim, the baseline spread over 30 mismatch samples at tt is
-0.24 mV sigma (row baseline_trimmed, limit 1 mV), against 4.52 mV
+0.24 mV sigma (row baseline_trimmed, limit 1 mV), against 4.72 mV
 before trim.
 
 The codes are static, but a change of tau_trim while the channel runs only
 moves the baseline at out. From 3'b000 to 3'b111 it moves by 4.4 to
-5.3 mV, and out is back within 1 mV of its new level 0.53 to 0.74 ms
+5.3 mV, and out is back within 1 mV of its new level 0.53 to 0.75 ms
 later, so a tester waits 1 ms after setting tau_trim before the next step.
 After power-up at either end code out settles within 1 mV in 1.8 to 2.4 ms
 (change of the tau code record, section 8.10).
@@ -353,36 +354,38 @@ The pole-zero residual 20 us after 300 fC is at most 0.18 % of the peak over
 -------------
 
 The crossings of process, supply, temperature and passives were run whole
-on the trim circuits (`make crossings` of 2026-12-23 on commit c6b05e9,
+on the extracted leaves (`make crossings` of 2026-12-23 on commit 2416495,
 doc/crossings.rst). Every row held at every crossing but the untrimmed
-peaking time, and the trim rows held at all eleven. The table below gives
-the untrimmed peak, the code that the search picks, the trimmed peak, the
-pulse pair at that code and the least room of the baselines over the
-eight codes. The same figures came from the trim rows at the crossings on
-commit 269d791, which has the same circuits.
+peaking time at three crossings and the trimmed peaking time at
+ff_hot_highrc. The table below gives the untrimmed peak, the code that the
+search picks, the trimmed peak, the pulse pair at that code and the least
+room of the baselines over the eight codes.
 
 ==============  ===========  ====  ===========  ==========  ===========
 Corner          Untrimmed    Code  Trimmed      Pulse pair  Room of the
                 peak (us)          peak (us)    (%)         baselines
                                                             (mV)
 ==============  ===========  ====  ===========  ==========  ===========
-tt              3.036        4     3.036        0.15        255
-ss_cold         3.621        2     3.106        0.20        69
-ff_hot          2.466        6     2.976        0.18        162
-tt_cold         2.911        4     2.911        0.17        154
-tt_hot          3.146        3     2.921        0.20        196
-ss_cold_nom     2.826        5     3.111        0.15        57
-ff_hot_low      2.481        6     2.996        0.19        188
-ss_cold_lowrc   2.141        7     2.881        0.14        53
-ff_cold_lowrc   2.271        7     3.061        0.19        242
-ff_hot_highrc   4.146        0     3.111        0.25        129
-ss_hot_highrc   3.901        0     2.946        0.16        187
+tt              3.086        4     3.086        0.18        255
+ss_cold         3.676        1     2.936        0.16        69
+ff_hot          2.511        6     3.036        0.21        162
+tt_cold         2.961        4     2.961        0.18        154
+tt_hot          3.201        3     2.971        0.17        196
+ss_cold_nom     2.876        4     2.876        0.15        57
+ff_hot_low      2.531        6     3.051        0.21        188
+ss_cold_lowrc   2.186        7     2.936        0.23        52
+ff_cold_lowrc   2.311        7     3.121        0.26        242
+ff_hot_highrc   4.211        0     3.161        0.24        129
+ss_hot_highrc   3.961        0     2.991        0.14        187
 ==============  ===========  ====  ===========  ==========  ===========
 
-After trim every crossing peaks within 2.85 to 3.15 us and holds the pulse
-pair. Before trim three crossings miss the window of the peaking row, which
-is the kit's spread that the trim is for (section 11). The untrimmed pulse
-pair holds at every crossing, at most 0.29 % (ff_hot_highrc).
+After trim every crossing holds the pulse pair, and every crossing but
+ff_hot_highrc peaks within 2.85 to 3.15 us. There the search takes code 0,
+the shortest, which peaks at 3.161 us, so the trim range ends 0.011 us short
+of the window. Before trim three crossings miss the window of the peaking
+row, which is the kit's spread that the trim is for (section 11). The
+untrimmed pulse pair holds at every crossing, at most 0.28 %
+(ff_hot_highrc).
 
 5 Model
 =======
@@ -469,24 +472,22 @@ which no run has measured.
 The deviation of the held output from its fitted line is shown below, for
 the inl bench's seven charges of each corner (points, `signoff sim
 signoff/umbcsa.toml inl --corner tt,ss_cold,ff_hot` of 2026-12-23 on commit
-c6b05e9, the circuits of the CI of commit 7562458, which gave the same INL
-to the printed digits, with the leaves other than the core from their
-schematics) and for
-the model on a 5 fC grid (dashed, `make model_records`). The transistors'
-INL is at most 0.137 % of full scale, at ff_hot; before the trims it was at
-most 0.096 % (commit ce0c029).
+2416495, every leaf from its extracted layout) and for the model on a 5 fC
+grid (dashed, `make model_records` on the same commit). The transistors'
+INL is at most 0.124 % of full scale, at ff_hot. On the schematic leaves it
+was at most 0.137 % (commit c6b05e9), and before the trims at most 0.096 %
+(commit ce0c029).
 
 .. image:: img/linearity.png
 
 8 Recorded characteristics
 ==========================
 
-The records below were run outside CI by `make records` (doc/records.rst:
-every record on commit 1166036 of 2026-12-22 but the change of the tau
-code, which is on commit 260f1ba, both with the leaves other than the core
-from their schematics), `make model_records` and `make baseline_shares`
-(commit 93d37e9, every leaf from its extracted layout).
-Each section names its run, and every run of them ended normally.
+The records below were run outside CI by tools/records.py, the command of
+`make records` (doc/records.rst, 2026-12-23 on commit 2416495), and by
+`make model_records` and `make baseline_shares` (commit 93d37e9, the same
+circuits), every leaf from its extracted layout. Each section names its
+run, and every run of them ended normally.
 
 8.1 Supply rejection
 --------------------
@@ -505,19 +506,19 @@ Corner     vdd_in, on       vdd_in, on vss   vdd              Held-output
            vdd_in (fC/mV)   (fC/mV)          (fC/mV)          shift at DC
                                                               (mV/mV)
 =========  ===============  ===============  ===============  ===============
-tt         1.43             147              0.102            0.952
-ss_cold    1.63             147              0.114            0.961
-ff_hot     1.45             147              0.100            0.961
+tt         1.46             147              0.118            0.952
+ss_cold    1.65             147              0.131            0.961
+ff_hot     1.43             147              0.115            0.961
 =========  ===============  ===============  ===============  ===============
 
 With the detector on vdd_in the largest share comes from vref, which is
 drawn from vdd_in and is the reference of the pole-zero stage. The held
-output follows vdd_in by 0.95 to 0.96 mV per mV at DC and by 0.65 to
-1.09 mV per mV at 100 kHz, and this shift does not decay, so a slow drift of vdd_in moves
-the held baseline. A sine of charge and a pulse are compared in these
+output follows vdd_in by 0.95 to 0.96 mV per mV at DC and by 0.62 to
+1.05 mV per mV at 100 kHz, and this shift does not decay, so a slow drift
+of vdd_in moves the held baseline. A sine of charge and a pulse are compared in these
 figures: the ac output per mV is divided by the peak of out per fC of a
 100 fC pulse. The vss-return figure is the charge that flows into the input
-(100.75 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
+(100.7 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
 hand figure) times 1.46, the gain of the CR-RC2 chain for a sine near its
 centre frequency over its gain for the peak of a pulse. The vss return and
 the shifts come from the supply record.
@@ -525,18 +526,18 @@ the shifts come from the supply record.
 8.2 Detector leakage
 --------------------
 
-From 0 to 5 nA of leakage the conversion gain moves by at most 0.22 % and
+From 0 to 5 nA of leakage the conversion gain moves by at most 0.15 % and
 the held baseline by 2.6 to 3.1 mV per nA at the three corners (leakage
-record). The hold count stays at 30, 36 and 25.
+record). The hold count stays at 31, 37 and 25.
 
 8.3 Overload
 ------------
 
 After a 1 pC pulse the shaper output is back within 1 % of a 100 fC peak
-after 21.8 us at tt, 22.0 us at ss_cold and 20.9 us at ff_hot, with an
-undershoot of at most 0.23 % of the 100 fC peak. At tt, ss_cold and
-ff_hot a 100 fC pulse held 20 us after the overload reads up to 0.95 %
-high, and 40 us and 80 us after it within 0.17 % (overload record). At
+after 22.0 us at tt, 22.2 us at ss_cold and 21.0 us at ff_hot, with an
+undershoot of at most 0.22 % of the 100 fC peak. At tt, ss_cold and
+ff_hot a 100 fC pulse held 20 us after the overload reads up to 0.97 %
+high, and 40 us and 80 us after it within 0.16 % (overload record). At
 85 C with typical or slow transistors the CSA output has not recovered
 20 us after 1 pC, and a pulse held then reads far high.
 
@@ -544,8 +545,9 @@ high, and 40 us and 80 us after it within 0.17 % (overload record). At
 ---------------
 
 At ff_hot, a charge that arrives 0, 25, 50 or 75 ns after its counting
-clock edge is held at 75.619 to 75.658 mV, a spread of 0.05 % of the
-signal (clock-phase record).
+clock edge is held at 73.857 to 74.003 mV, a spread of 0.20 % of the
+signal (clock-phase record). A later charge meets a hold that stays on its
+clock edge, so it is held earlier on its pulse.
 
 8.5 Temperature
 ---------------
@@ -557,19 +559,19 @@ output, the gain is the channel bench's held 100 fC.
 ===========  ================  ==================  ========
 Temperature  Peaking time      Conversion gain     ENC
 ===========  ================  ==================  ========
--40 C        2.911 us          0.6640 mV/fC        999 e-
-0 C          2.981 us          0.6652 mV/fC        1076 e-
-27 C         3.036 us          0.6663 mV/fC        1125 e-
-55 C         3.086 us          0.6671 mV/fC        1172 e-
-85 C         3.146 us          0.6671 mV/fC        1218 e-
+-40 C        2.961 us          0.6511 mV/fC        1001 e-
+0 C          3.035 us          0.6521 mV/fC        1078 e-
+27 C         3.086 us          0.6536 mV/fC        1126 e-
+55 C         3.140 us          0.6539 mV/fC        1173 e-
+85 C         3.200 us          0.6548 mV/fC        1219 e-
 ===========  ================  ==================  ========
 
 8.6 Power-up
 ------------
 
-After a 100 us supply ramp the channel input settles within 1 % 1.54 ms
-after the ramp at tt, 1.73 ms at ss_cold and 1.31 ms at ff_hot, and the
-shaper output within 1 mV after 2.22 ms, 2.10 ms and 2.11 ms (power-up
+After a 100 us supply ramp the channel input settles within 1 % 1.56 ms
+after the ramp at tt, 1.75 ms at ss_cold and 1.32 ms at ff_hot, and the
+shaper output within 1 mV after 2.24 ms, 2.11 ms and 2.12 ms (power-up
 record). The record on commit 4d5d93a, before the noise work and with the
 detector on vdd_in, gave 0.94, 1.27 and 0.70 ms for the input, and an
 earlier record with the detector on vss 0.44, 0.63 and 0.17 ms. No run has
@@ -629,17 +631,17 @@ peak of the hold capacitor, both timed from the counting edge.
 =========  =============  ============  ==========  ============
 Corner     Bench count    Tracked peak  Scan count  Scan peak
 =========  =============  ============  ==========  ============
-tt         30             3.042 us      30          3.038 us
-ss_cold    36             3.626 us      36          3.623 us
-ff_hot     25             2.471 us      25          2.467 us
+tt         31             3.099 us      31          3.091 us
+ss_cold    37             3.691 us      37          3.681 us
+ff_hot     25             2.521 us      25          2.515 us
 =========  =============  ============  ==========  ============
 
 The scan keeps the channel bench's count at every corner, and its peak
-lies 3 to 4 ns before the bench's. One count either side of it holds 0.04 %
-to 0.43 % less, and two counts 0.34 % to 1.33 % less. Before the benches read
-the peak on the hold capacitor they read it on out, which the follower's
-bounded bandwidth delays by about 0.1 us, and they kept 32, 38 and 26, one
-to two counts late (Benches, design notes, section 2).
+lies 6 to 10 ns before the bench's. One count either side of it holds
+0.07 % to 0.34 % less, and two counts 0.37 % to 1.24 % less. The benches
+read the peak on the hold capacitor, because out follows it about 0.1 us
+late through the follower's bounded bandwidth (Benches, design notes,
+section 2).
 
 8.9 Trigger delay
 -----------------
@@ -652,12 +654,12 @@ in % of its value at zero delay.
 ==========  =================  ================  ==================
 Delay (us)  Hold after charge  Held signal (mV)  Of zero delay (%)
 ==========  =================  ================  ==================
-0           3.093 us           66.597            100.0
-0.1         3.193 us           66.377            99.67
-0.2         3.293 us           65.955            99.04
-0.3         3.393 us           65.348            98.12
-0.4         3.493 us           64.572            96.96
-0.5         3.593 us           63.644            95.57
+0           3.093 us           65.333            100.0
+0.1         3.193 us           65.232            99.85
+0.2         3.293 us           64.932            99.39
+0.3         3.393 us           64.448            98.65
+0.4         3.493 us           63.797            97.65
+0.5         3.593 us           62.992            96.42
 ==========  =================  ================  ==================
 
 A system whose discriminator delay is known can subtract it from hold_dly
@@ -678,9 +680,9 @@ that the run ends at.
 Corner     Power-up at 3'b000  Level change  Settled after    Power-up at 3'b111
                                at out        the change
 =========  ==================  ============  ===============  ==================
-tt         1.97 ms             5.25 mV       0.65 ms          2.41 ms
-ss_cold    1.83 ms             5.01 mV       0.53 ms          2.30 ms
-ff_hot     1.88 ms             4.37 mV       0.74 ms          2.28 ms
+tt         1.98 ms             5.26 mV       0.65 ms          2.43 ms
+ss_cold    1.85 ms             5.02 mV       0.53 ms          2.31 ms
+ff_hot     1.89 ms             4.38 mV       0.75 ms          2.30 ms
 =========  ==================  ============  ===============  ==================
 
 9 Sequencer
@@ -755,12 +757,18 @@ carry estimated loads for those nets.
 ==========
 
 Before trim the peaking time misses its window at three of the four
-crossings of the passives against the transistors: 2.141 us at ss, 1.71 V,
--40 C with low passives, 4.146 us at ff, 1.89 V, 85 C with high passives and
-3.901 us at ss, 1.71 V, 85 C with high passives (`make crossings` on
-commit c6b05e9, section 4.3). R C spans 0.71 to 1.37 times its
-typical value between them, so no centring of tau0 holds both ends. At the
-code of the trim search every crossing meets 2.85 to 3.15 us, so these
-misses stand only as the floor of the kit's spread before trim.
+crossings of the passives against the transistors: 2.186 us at ss, 1.71 V,
+-40 C with low passives, 4.211 us at ff, 1.89 V, 85 C with high passives and
+3.961 us at ss, 1.71 V, 85 C with high passives (`make crossings` on
+commit 2416495, section 4.3). R C spans 0.71 to 1.37 times its
+typical value between them, so no centring of tau0 holds both ends. These
+misses stand as the floor of the kit's spread before trim.
 
-This stands in signoff/pending with this reason.
+At the code of the trim search every crossing but one meets 2.85 to
+3.15 us. At ff, 1.89 V, 85 C with high passives the search takes code 0,
+the shortest, and the peak is 3.161 us, 0.011 us beyond the window. On the
+schematic leaves (commit c6b05e9) the same crossing peaked at 3.111 us, so
+the drawn leaves moved it past the end of the trim range. A code 0
+with a smaller scale would reach it, and no such change has been made.
+
+Both stand in signoff/pending with these reasons.

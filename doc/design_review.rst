@@ -34,7 +34,7 @@ and the budgets.
      - Row peaking_time at every corner in CI, and the crossings run
        (doc/crossings.rst), where three of the four crossings of the
        passives against the transistors miss before trim (make crossings
-       on commit c6b05e9) and are listed in signoff/pending.
+       on commit 2416495) and are listed in signoff/pending.
    * - 2
      - A fixed hold_dly holds 3.5 % to 6.8 % below the moving peak.
      - serious
@@ -63,8 +63,8 @@ and the budgets.
        the fold headroom.
      - serious
      - Cf 0.6 pF, Cpz 3.6 pF, Cfb 2.4 pF, PZ gain 1.5.
-     - Row inl at every corner, and at the crossings (at most 0.23 %,
-       make crossings on commit c6b05e9, doc/crossings.rst).
+     - Row inl at every corner, and at the crossings (at most 0.24 %,
+       make crossings on commit 2416495, doc/crossings.rst).
    * - 6
      - A single L = 20 um feedback device saturates near the 2 nA leakage.
      - serious
@@ -289,8 +289,8 @@ the rows that now cover them.
        ff_hot. The feedback replica was re-biased (eight stacks, 60 nA).
      - Rows inl, csa_loop_gain (at least 74 dB at 10 Hz) and pulse_pair
        (two 100 fC pulses 15 us apart, within 1 %) at every corner in CI.
-       INL is at most 0.137 % at the three corners and 0.23 % at the
-       crossings (make crossings on commit c6b05e9).
+       INL is at most 0.124 % at the three corners and 0.24 % at the
+       crossings (make crossings on commit 2416495).
    * - 19
      - The bodies of Mf and Mz sat on fbk and pz, 0.5 V above shift at full
        scale, so their source junctions were forward-biased (244 nA against

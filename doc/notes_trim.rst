@@ -61,9 +61,13 @@ passives. A range of 0.73 to 1.42 with steps of 1.10 leaves both ends out,
 so the range is 0.66 to 1.45, with steps of 1.11 below code 4 and 1.13
 above it. The peak moves by 0.75 % for each 1 % of scale at tt, so the
 largest step leaves a trimmed peak at most 4.7 % from 3.0 us. At the
-three corners and eight crossings the search's peaks lie between 2.881 and
-3.111 us (tau_trim bench on commit 269d791, and the same in `make crossings`
-on commit c6b05e9, datasheet section 4.3).
+three corners and eight crossings the search's peaks lay between 2.881 and
+3.111 us on the schematic leaves (tau_trim bench on commit 269d791, and the
+same in `make crossings` on commit c6b05e9). On the extracted leaves they
+lie between 2.876 and 3.161 us (`make crossings` on commit 2416495,
+datasheet section 4.3). At ff, 1.89 V, 85 C with high passives code 0 then
+peaks 0.011 us beyond 3.15 us, so the range no longer reaches that
+crossing, and the miss is listed in signoff/pending.
 
 3 Pedestal current
 ==================

@@ -104,9 +104,8 @@ other leaf has a configuration of its own with one row on the leaf alone
 gives every row of the channel with the leaves from their schematics and
 from their extractions. The leaves total 0.33 mm2 (datasheet section 10).
 The crossings, the records and the model records that the datasheet quotes
-were run before the leaves were drawn and are not yet rerun on them
-(signoff/pending, datasheet_records). The rows
-from the power at every corner to the supply rows are the project's own.
+were run on the extracted leaves too. The rows from the power at every
+corner to the supply rows are the project's own.
 The power, held ENC and supply rows hold the channel where its user reads
 it, the kept tests and the plate returns guard the test mode, and the loop
 gain, the pulse pair, the pole-zero residual and the OTA margins hold the
@@ -126,16 +125,17 @@ from a replica of the trimmed feedback resistor, so the baseline holds at
 every tau code (datasheet section 3.5).
 
 Before trim the peaking time misses its window at three crossings of the
-passives against the transistors (2.141 to 4.146 us), the kit's spread that
-the trim is for. At the code of the search every crossing peaks within
-2.85 to 3.15 us and holds the pulse pair (datasheet section 4.3,
-[doc/crossings.rst](doc/crossings.rst), `make crossings` on commit
-c6b05e9). The untrimmed misses stand in [signoff/pending](signoff/pending)
-as the floor of the kit's spread before trim. The records, the model
-records and the baseline shares were run again on the trim circuits
-(commits 1166036, 260f1ba and c6b05e9, which have the same circuits), and
-the model records and the baseline shares once more on the extracted leaves
-(commit 93d37e9).
+passives against the transistors (2.186 to 4.211 us), the kit's spread that
+the trim is for. At the code of the search every crossing holds the pulse
+pair, and every crossing but one peaks within 2.85 to 3.15 us (datasheet
+section 4.3, [doc/crossings.rst](doc/crossings.rst), `make crossings` on
+commit 2416495, every leaf from its extraction). At ff, 1.89 V, 85 C with
+high passives the search takes code 0, the end of the trim range, which
+peaks at 3.161 us. The untrimmed misses stand in
+[signoff/pending](signoff/pending) as the floor of the kit's spread before
+trim, and the trimmed miss as a trim range not yet widened. The records
+were run on the extracted leaves on the same commit, and the model records
+and the baseline shares on commit 93d37e9, which has the same circuits.
 
 The model, its ENC against detector capacitance and the 662 keV line width
 (2.02 % FWHM at 100 pF) are in [doc/model.rst](doc/model.rst), the records
@@ -187,7 +187,10 @@ same work varies by about 15 CPU minutes from run to run here. A second
 clean-clone CI, of commit d764462, which changed only documents and the
 reading of netlist lines, took 30.0 minutes wall and 180.8 CPU minutes
 (user 178.2 plus sys 2.7) and gave the same figures to the printed digits.
-The run of 5db7243 gave the figures above. pytest passed 201 tests, the
+The latest, of commit 2416495, which changed only documents, took 29.3
+minutes wall and 175.6 CPU minutes (user 172.8 plus sys 2.8), with the same
+verdicts and the same figures of the test-mode row. The run of 5db7243
+gave the figures above. pytest passed 201 tests, the
 configurations of the csa core and of the ten other leaves ended SIGNOFF
 PASS, and signoff/umbcsa.toml ended SIGNOFF PASS with its 36 spec rows and
 its four planted faults caught (channel_hold_from_pz by model_agreement at
@@ -211,8 +214,8 @@ The records run outside CI, and each writes its own document:
 
 | Target | Writes | Run time on 8 cores |
 |---|---|---|
-| `make crossings` | doc/crossings.rst | 46 minutes (286 CPU minutes) on commit c6b05e9, with `make records` running beside it |
-| `make records` | doc/records.rst | 87 minutes (2 runs at once, 149 CPU minutes) on commit 1166036, with `make crossings` running beside it |
+| `make crossings` | doc/crossings.rst | 102 minutes (477 CPU minutes) on commit 2416495, on the extracted leaves, with the records running beside it |
+| `make records` | doc/records.rst | 84 minutes (309 CPU minutes) on commit 2416495, on the extracted leaves, as four `tools/records.py` commands of two or three records each, two runs at once in each, beside make crossings |
 | `make records-supply` | supply rejection, both detector returns, in doc/records.rst | about 1 minute |
 | `make records-hold_scan` | hold delay scan in test mode, in doc/records.rst | about 10 minutes |
 | `make records-trig_delay` | held signal against the trigger delay, in doc/records.rst | about 5.5 minutes |
