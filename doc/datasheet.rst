@@ -12,8 +12,8 @@ so the signal charge and the detector leakage both flow into the channel.
 A charge of 0 to 300 fC becomes a held voltage on a 2 pF load at about
 0.67 mV/fC, which a system ADC reads. The ENC at tt is about 1130 e- rms
 at 100 pF and 2 nA at the shaper output and about 1150 e- on the hold
-capacitor that the ADC reads (section 6). The detector returns to vdd_in, the
-channel's detector reference pin.
+capacitor that the ADC reads (section 6). The detector returns to vdd_in,
+the channel's detector reference pin.
 
 The charge-sensitive amplifier (CSA) is a folded cascode whose input is an
 array of 512 pfet_01v8 units, sized against the 100 pF detector for the
@@ -109,10 +109,11 @@ First start after reset         fifth edge after rst_n rises
 The hold delay that meets the peak moves with the corner and with
 temperature. The whole-channel benches find the peak of the hold capacitor
 in track mode and hold at the nearest count, which gave the counts below
-(channel bench, in the run of section 4.1). The peak at the shaper moves by
-0.24 us from -40 to 85 C at tt (temperature record, section 8.5), about one
-clock period either side of 27 C, and the hold delay scan at tt shows that
-one count from the best costs 0.13 % to 0.19 % of the signal (section 8.8).
+(channel bench, clean-clone CI of 2026-12-23 on commit 2416495). The peak
+at the shaper moves by 0.24 us from -40 to 85 C at tt (temperature record,
+section 8.5), about one clock period either side of 27 C, and the hold
+delay scan at tt shows that one count from the best costs 0.13 % to
+0.19 % of the signal (section 8.8).
 
 =========  ============================  ==================  ==========
 Corner     Conditions                    Peak after charge   hold_dly
@@ -157,7 +158,7 @@ ramp, slow enough for Mf to take the returned charge without driving the
 CSA output out of its range.
 The ramp reaches 1 % of a 1.5 V step after 111 us at tt, 137 us at ss_cold
 and 81 us at ff_hot, and of a 0.5 V step after 44.3 us, 52.6 us and
-33.4 us (repeat bench, in the run of section 4.1).
+33.4 us (repeat bench, clean-clone CI of 2026-12-23 on commit 2416495).
 
 The sequencer therefore takes no start of either kind for 2000 clock
 periods (200 us) after a test is released, so the least test period is
@@ -192,9 +193,9 @@ follows it, so vdd_in is the detector's reference pin. The APD's bias
 filter and its leakage path must return to vdd_in, not to vss. The
 detector's far plate then moves with the input, and 1 mV on vdd_in reads as
 at most 1.65 fC at the input between 1 kHz and 1 MHz (row
-vdd_in_rejection, section 4.2). Returned to vss, the same 100 pF detector reads vdd_in
-as about 147 fC per mV, so an ordinary regulator on vdd_in would then
-exceed the channel's own ENC several times over. vdd_in also sets the
+vdd_in_rejection, section 4.2). Returned to vss, the same 100 pF detector
+reads vdd_in as about 147 fC per mV, so an ordinary regulator on vdd_in
+would then exceed the channel's own ENC several times over. vdd_in also sets the
 reference of the pole-zero stage, so the held output follows a slow drift
 of vdd_in by 0.96 mV per mV (section 8.1).
 
@@ -215,9 +216,9 @@ pedestal step hold at every tau code, and the codes are set in this order:
    the baseline at two codes, because the DAC is linear.
 
 The scale of each tau code, against code 4, is given below with the
-peaking time of 100 fC at each corner (tau_trim bench, in the run of
-section 4.1). The code that the search picks at a corner is marked with an
-asterisk.
+peaking time of 100 fC at each corner (tau_trim bench, clean-clone CI of
+2026-12-23 on commit 2416495). The code that the search picks at a corner
+is marked with an asterisk.
 
 =====  =======  =========  =========  =========
 Code   Scale    tt (us)    ss_cold    ff_hot
@@ -515,8 +516,8 @@ With the detector on vdd_in the largest share comes from vref, which is
 drawn from vdd_in and is the reference of the pole-zero stage. The held
 output follows vdd_in by 0.95 to 0.96 mV per mV at DC and by 0.62 to
 1.05 mV per mV at 100 kHz, and this shift does not decay, so a slow drift
-of vdd_in moves the held baseline. A sine of charge and a pulse are compared in these
-figures: the ac output per mV is divided by the peak of out per fC of a
+of vdd_in moves the held baseline. A sine of charge and a pulse are
+compared in these figures: the ac output per mV is divided by the peak of out per fC of a
 100 fC pulse. The vss-return figure is the charge that flows into the input
 (100.7 fC per mV at tt, of which 100 fC is the 100 pF detector on 1 mV, the
 hand figure) times 1.46, the gain of the CR-RC2 chain for a sine near its
